@@ -8,8 +8,10 @@
 VPD pd_src 0 0
 RPD pd_src pd 50
 
-* The inputs lie 48 counts of the typical ramp slope apart. At tt a step error under 1 LSB then reads as 0 or 1 LSB, never more through quantization.
-.param vin_over=0.75 vin1=13.1m vin2=36.17m vin3=59.24m
+* The steps between the inputs are 32 1/3 and 64 2/3 counts of the typical ramp slope, so at tt quantization
+* alone moves any of the three step figures by at most 2/3 LSB. The highest input stays below code 128 at
+* the high resistor corner, where the ramp is slowest.
+.param vin_over=0.75 vin1=13.1m vin2=28.639m vin3=44.178m
 .param tchange={600*tc}
 .param tend={tf0+(3*1111+1000)*tc}
 
@@ -30,7 +32,7 @@ ICOPY refsup copy_iref 10u
 RICOPY refsup copy_iref 10meg
 * the comparator is left out of the copy: its input adds under 2% to the load on X and nothing to the slope
 XCOPYB vdda 0 copy_iref pd copy_vbn_sink copy_vbn_casc copy_vbp_tail copy_vbp_casc copy_vbp_boost copy_vbn_boost copy_vbp_pre copy_vb kloslope_bias
-XCOPYI vdda 0 vref copy_ramp copy_reset copy_boost copy_vbn_sink copy_vbn_casc copy_vbp_tail copy_vbp_casc copy_vbp_boost copy_vbn_boost kloslope_integrator
+XCOPYI vdda 0 vref copy_ramp copy_ramp 0 copy_reset copy_boost copy_vbn_sink copy_vbn_casc copy_vbp_tail copy_vbp_casc copy_vbp_boost copy_vbn_boost kloslope_integrator
 XCOPYT vdda 0 copy_vin copy_ramp copy_vb copy_x copy_y copy_track copy_sample copy_hold kloslope_track_hold
 
 .tran 0.1n {tend} 0 1n

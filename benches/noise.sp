@@ -1,5 +1,6 @@
 * kloslope noise bench: .noise of each block, referred to the input and summed in quadrature
 .include ../cells/kloslope_comparator.spice
+.include ../cells/kloslope_integrator.spice
 
 .param vdd=1.8 track_on=1 sample_on=1 hold_on=0 vref_ac=0 cmp_ac=0 ctotal_over_cs=2
 
@@ -14,7 +15,7 @@ VIN vin_src 0 dc 0.25 ac 0
 * the noise of the input and reference sources is theirs, not the converter's
 RVIN vin_src vin 500 noisy=0
 
-* blocks, with the integrator rebuilt around the OTA so that its loop can be opened
+* blocks, with the integrator's loop opened between OUT and RAMP
 XBIAS vdda 0 iref pd vbn_sink vbn_casc vbp_tail vbp_casc vbp_boost vbn_boost vbp_pre vb kloslope_bias
 .include integrator_loop.inc
 VTR track 0 {track_on*vdd}
@@ -89,7 +90,7 @@ alterparam cmp_ac=0
 * reset release: BOOST off, the switch leaves its noise across Cint
 alterparam boost_on=0
 reset
-noise v(ramp,inn) vin dec 20 1 10g
+noise v(ramp,xint.inn) vin dec 20 1 10g
 let result = onoise_total
 set release = "$&result"
 
@@ -99,6 +100,7 @@ alterparam sample_on=0
 alterparam hold_on=1
 alterparam reset_on=0
 alterparam ramp_level=0.8
+alterparam rlow_level=0.45
 alterparam choke_r=1
 
 reset

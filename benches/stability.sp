@@ -1,5 +1,6 @@
-* kloslope stability bench: integrator loop gain in reset and while ramping, Tian probe at the OTA input
+* kloslope stability bench: integrator loop gain in reset and while ramping, Tian probe at the OTA output
 .include ../cells/kloslope_comparator.spice
+.include ../cells/kloslope_integrator.spice
 
 .param vdd=1.8
 
@@ -48,6 +49,7 @@ run
 alterparam reset_on=0
 alterparam boost_on=0
 alterparam ramp_level=0.8
+alterparam rlow_level=0.45
 alterparam choke_r=1
 alterparam inj_v=1
 alterparam inj_i=0
@@ -59,8 +61,8 @@ reset
 run
 
 * loop gains and margins
-let reset_loop = loopgain(ac1.v(amp_in), -ac1.i(vprobe), ac2.v(amp_in))
-let ramp_loop = loopgain(ac3.v(amp_in), -ac3.i(vprobe), ac4.v(amp_in))
+let reset_loop = loopgain(ac1.v(ramp), -ac1.i(vprobe), ac2.v(ramp))
+let ramp_loop = loopgain(ac3.v(ramp), -ac3.i(vprobe), ac4.v(ramp))
 set wr_singlescale
 set wr_vecnames
 let reset_re = real(reset_loop)
