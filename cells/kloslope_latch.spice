@@ -42,4 +42,15 @@ xrn2 qb q VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=
 xop TRIP qb VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives one buf_2 input and its wire
 xon TRIP qb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives one buf_2 input and its wire
 
+* wiring
+C1 intp VSS 1f $ estimate: pair drain to the regenerative source
+C2 intn VSS 1f $ estimate: pair drain to the regenerative source
+C3 decp VSS 3f $ estimate: cross-coupled gates, precharge and buffer gate
+C4 decn VSS 3f $ estimate: cross-coupled gates, precharge and buffer gate
+C5 setp VSS 2f $ estimate: buffer to the set-reset gates
+C6 rstp VSS 2f $ estimate: buffer to the set-reset gates
+C7 q VSS 2f $ estimate: set-reset cross wiring
+C8 qb VSS 2f $ estimate: set-reset cross wiring and the output driver
+C9 TRIP VSS 5f $ estimate: line to the cell edge
+
 .ends kloslope_latch
