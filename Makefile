@@ -2,26 +2,29 @@
 
 PYTHON ?= python3
 CONFIG := signoff/kloslope.toml
+CONFIGS := signoff/kloslope_integrator.toml signoff/kloslope.toml
 
-.PHONY: all build test unit signoff plots clean
+.PHONY: all build test unit signoff plots clean crossings design-figures
 
 # Convert three DC inputs on the transistor macro at tt
 all: build
 	signoff sim $(CONFIG) macro --corner tt --samples 0
 
-build: build/ctrl/kloslope_ctrl.vvp
+build: build/ctrl/kloslope_ctrl.vvp layout
 
 include mk/ctrl.mk
+include mk/layout.mk
 
 # Unit tests, controller tests, then the whole sign-off
-test: unit ctrl-test signoff
+test: unit ctrl-test design-figures signoff
 
 unit: build
 	$(PYTHON) -m pytest -q tests
 
-# Print the open items whatever the verdict, then keep its exit code
+# Run every configuration, print the open items whatever the verdicts, then fail if any run failed
 signoff: build
-	signoff run $(CONFIG); status=$$?; echo "signoff/pending:"; cat signoff/pending; exit $$status
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 clean:
 	rm -rf build
@@ -29,3 +32,21 @@ clean:
 # Datasheet plots from the last sign-off run (needs matplotlib)
 plots:
 	$(PYTHON) doc/plots.py
+
+# Corner crossings, outside CI: the block benches and design figures at all six, the macro at the first three
+# Every step runs whatever the one before gave, and the target fails if any step failed.
+CROSSINGS := ss_cold_highrc,ss_hot_highrc,ff_hot_lowvdd,ff_cold_highvdd,sf_cold,fs_hot_highvdd_highrc
+crossings: build
+	status=0; \
+	signoff sim benches/crossings.toml ramp stability noise powerdown --corner $(CROSSINGS) --samples 0 -j 6 \
+		--out build/signoff/crossings/blocks || status=1; \
+	signoff sim benches/crossings.toml ota_noise ota_margins preamp_margins --corner $(CROSSINGS) --schematic \
+		--samples 0 -j 6 --out build/signoff/crossings/design || status=1; \
+	signoff sim benches/crossings.toml macro --corner ss_cold_highrc,ss_hot_highrc,ff_hot_lowvdd --samples 0 -j 3 \
+		--out build/signoff/crossings/macro || status=1; \
+	exit $$status
+
+# OTA noise factor and the margins of the OTA and preamp, whose device probes need the schematic
+design-figures: build
+	signoff sim benches/schematic.toml ota_noise ota_margins preamp_margins --schematic --samples 0 \
+		--out build/signoff/design-figures

@@ -68,12 +68,11 @@ noise v(sampled) vin dec 20 1 10g
 let result = onoise_total
 set sampling = "$&result"
 
-* RAMP at the sampling edge, less RAMP at the reset release 32 cycles (160 ns) later
-noise v(ramp) vin dec 50 1 10g
-setplot previous
-let weighted = onoise_spectrum^2*4*sin(pi*frequency*160n)^2
-let cumulative = integ(weighted)
-let result = sqrt(cumulative[length(cumulative)-1])
+* RAMP at the sampling edge, whole
+* The assist switch holds RAMP near VREF here, and the ramp starts from the OTA's own level after BOOST
+* falls, so none of this noise is taken to cancel at the reset release.
+noise v(ramp) vin dec 20 1 10g
+let result = onoise_total
 set ramp_sampled = "$&result"
 
 * comparator's own noise from 1/(2 pi^2 T), T = 5.12 us of ramp, and its gain

@@ -31,9 +31,10 @@ CTRIP trip 0 5f
 set num_threads=1
 define loopgain(v1, i1, v2) (v1 - v1*v1 - v2*i1)/(v1*v1 + v2*i1)
 
-* reset with BOOST, unity feedback through the reset switch
+* reset after BOOST falls, unity feedback through the reset switch
+* While BOOST is high the assist switch holds RAMP near VREF, and the loop gain stays near 1.
 alterparam reset_on=1
-alterparam boost_on=1
+alterparam boost_on=0
 alterparam ramp_level=0.45
 alterparam choke_r=1e12
 alterparam inj_v=1
