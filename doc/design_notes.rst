@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each entry is a failure met while designing kloslope, with its cause and the fix. Figures are from the schematic in the benches named.
+Each entry is a failure met while designing kloslope, with its cause and the fix. Figures are from the schematic in the benches named, unless an entry says that they come from the extracted core.
 
 Ramp generator
 --------------
@@ -30,6 +30,30 @@ Reset loop phase margin near 60 deg
 Noise 337 uV at 125 C
    The first full noise run gave 325 to 337 uV against 200. Device by device, RAMP's noise at the sampling edge came mostly from the VB reference chain (the 10 uA mirror, the 30 kOhm resistor and the replica), which reached RAMP through X and Cr, and then from the OTA's folding sinks. Three changes brought the total to 188 to 191 uV: a 20 pF gate capacitor on the follower's gate with 40 uA through a 7.5 kOhm resistor, folding sinks half as wide (their gm falls while 95 mV is left across them at the ramp start at ff_hot), and a boost tail of 80 uA, which raises the pair's gm against the sinks during the sampling edge.
 
+Folding sinks dominated the OTA noise
+   The kit's nfet_01v8 has a thermal-noise gamma of 2.3 to 3.1, so plain folding sinks at gm_sink/gm1 = 1.05 gave 71% of the OTA's white noise, and .noise read 1.5 times the textbook density. Each 10 uA sink unit now stands on 10 kOhm of res_high_po, the fold is skewed (30 uA in each half of the pair, 10 uA in each cascode), and the BOOST sinks are switched below their own resistors. At 125 C the noise factor is 2.24 to 2.50 while ramping and 2.10 to 2.33 in reset (``make design-figures``, schematic). Sinks of 10 um by 1 um, narrower loads, a 7 by 100/1 pair and extra filtering were tried on the way and did not reach a noise factor of 3.
+
+Cascode margin followed the resistor corner
+   With the folding nodes set by a fixed cascode replica, the degenerated sinks kept 4 to 8 mV beyond vdsat at the high resistor corner, because their drop rises with the resistor. The NMOS cascode line now stands on two sink resistors at half the sink current, so the folding nodes move with the sink drop, and the sinks keep 62 mV or more at every corner.
+
+Load mirror in triode in the boosted reset
+   At ss_cold the load mirror was 3 to 17 mV into triode at the sampling edge with the reset current. The PMOS cascode line drops 110 kOhm from VDDA, which leaves the mirror 100 mV beyond vdsat.
+
+Tail squeezed at cold in reset
+   A boost tail of 36 um gave the tail 35 mV at ss_cold. Two 50 um units give 56 mV and more.
+
+Reset loop phase margin with a wide pair
+   A pair of 7 by 100 um at L = 1 um left 61.4 deg in reset. At L = 0.75 um the gate capacitance with the reset switch's 400 Ohm moves its pole up.
+
+Tail line noise at the sampling edge
+   The tail and boost lines carried their diodes' noise into RAMP at the sampling edge, where the mirror no longer cancels it. A 2.5 pF MIM on each line filters it.
+
+Reset loop phase margin on the drawn core
+   The extracted wiring adds about 210 fF to each folding node and 590 fF to the tail, and the boosted reset loop fell from 63.0 to 54.3 deg at ss_cold. In scratch runs on the extracted netlist, removing the folding-node wiring alone gave back 6 deg and the tail wiring 2.4 deg. Two MIM units of 2.5 pF in all now load OUT. With 5 pF the recovery from plate A's step was 1.07 mV from its level at the ramp start at ss_cold, against the own limit of 0.1 mV.
+
+Reset too slow after an overrange frame
+   The first code after an overrange frame read 58 against 19 at tt on the schematic. Runs with the earlier OTA and the new comparator, and with the new OTA and the earlier comparator, placed the fault in the OTA. After an overrange frame X is below VB, so the reset must move about 2.5 times the usual charge through Cr, and the OTA slewed at 3 to 5 V/us with its folding nodes pulled down by the cascode current. A 4 um by 1 um switch now pulls RAMP to VREF while BOOST is high, and the macro bench reads 19, 51 and 84 at tt.
+
 Comparator
 ----------
 
@@ -39,6 +63,9 @@ Too little stage 1 gain for a PMOS second stage
 Preamp noise 40 uV at ff_hot
    Stage 2 had no band limit and gave 24 uV of it. A 0.2 pF MIM across the stage 2 outputs and a larger stage 1 capacitor brought the preamp's own bench to 27.8 uV at X.
 
+Preamp out of saturation at the high resistor corner
+   At 125 C with high R and MIM, VB (40 uA into 7.5 kOhm) and the first-stage load (80 uA into its resistors) both rose with the resistor corner, the first-stage pair left saturation at the decision, and the preamp's gain fell from 42 to 6.5. The noise bench read 319 uV at fs, 1.71 V. VB now takes a 20 uA share from IREF and a Vgs/R share that falls with temperature, the stage 1 loads are NMOS on copies of the VB resistor at the IREF share alone, so the stage 1 common mode follows VB, and the stage 1 tail is fed from a wide diode. The preamp keeps 137 mV or more beyond vdsat at every corner.
+
 Power-down current in the latch
    PMOS at L = 0.15 um leak 0.19 uA/um at ff_hot, 0.61 uA in all. Every PMOS of the latch has L = 0.25 um, 6 nA in power-down.
 
@@ -46,7 +73,7 @@ Hysteresis from the output latch
    A NAND set-reset latch on the decision nodes loaded the two sides differently in its two states, more than 18 mV of hysteresis at the latch input. Equal inverters on both decision nodes now drive a NOR latch.
 
 Wrong decisions at long time steps
-   In the bench used while sizing the comparator (not kept in the repository), the latch resolved the wrong way for inputs up to 60 mV when ngspice took steps above 50 ps across the clock edge, so that bench capped the step at 40 ps. The whole-macro benches leave the step to ngspice, which keeps trtol at 1 when XSPICE devices are present. Their codes agree with the ramp slope at every corner and sample, but no run with a capped step has been made to confirm it.
+   In the bench used while sizing the comparator (not kept in the repository), the latch resolved the wrong way for inputs up to 60 mV when ngspice took steps above 50 ps across the clock edge, so that bench capped the step at 40 ps. The whole-macro benches leave the step to ngspice, which keeps trtol at 1 when XSPICE devices are present. One frame of the macro at tt was run with the step capped at 40 ps and with the bench's own settings, on the schematic of the revision before the OTA resize. Both gave code 49, and VALID rose at 2687.68 ns and 2687.65 ns, so the benches keep their settings.
 
 Whole macro
 -----------
@@ -58,7 +85,13 @@ Time reversal in the Icarus bridge
    When ngspice rejects a time step after d_cosim has advanced Icarus, the bridge prints "Error: time reversal", and sign-off voids the run. It happened at the PD edge of the power-down bench with trapezoidal integration, and in the macro bench when trtol was raised to 7 to save time. Every bench now runs with Gear integration and the default trtol.
 
 Quantization in the code steps
-   A step between two codes carries up to 1 LSB of quantization against a prediction that is not a whole number, so the tt row, at 1 LSB, could fail with no real error. The three inputs are now 48 counts of the typical ramp slope apart. At tt a real error below 1 LSB then reads as 0 or 1 LSB.
+   A step between two codes carries up to 1 LSB of quantization against a prediction that is not a whole number, so the tt row, at 1 LSB, could fail with no real error. With a predicted step of 48.0016 counts a step of 47 read 1.0016 LSB. The three inputs are now 13.1, 28.639 and 44.178 mV, so each predicted step at tt is 32.24 counts, and quantization alone gives at most 0.76 LSB. The highest input stays below code 128 at the high resistor corner.
+
+Source impedance moved one code
+   With a 2 kOhm source in place of 500 Ohm, the second input read 64 in place of 65 at tt. Sb's charge at the sampling edge depends on how fast plate A and X settle, and from 500 Ohm to 2 kOhm the sampled level of X moved by 0.103, 0.135 and 0.107 mV at inputs of 10, 30 and 60 mV, nearly a common offset that carried one code across its edge. The input placement above keeps such a shift from passing the limit. The macro bench takes the source resistance as the parameter rsrc.
+
+Jittered clock in the Icarus bridge
+   A clock given as a PWL with 300 ps edges and a seeded jitter of up to 20 ps was reported to stop ngspice with a time reversal in the bridge under Gear. With the benches' settings it ran clean through one frame at all four corners, on the revision before the OTA resize (codes 49, 31, 36 and 70), so no bench limit was set.
 
 Power-down pull left out, not seen with IREF off
    With the reference current off, every bias line is held at its off level by its own diode, so leaving out any one power-down pull moved the current at ff_hot from 0.97 uA to at most 1.43 uA. A row with the reference current still on was added. There, leaving out the pull on the reference line gives 26.9 uA at ff_hot, and the design gives 0.97 uA.

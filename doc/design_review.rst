@@ -92,3 +92,113 @@ The plan of kloslope was reviewed before any circuit was drawn, by reading the s
      - serious
      - Sb and Sy at 200 Ohm and the VB follower at 200 uA, so that X, VB and RAMP settle well before the sampling edge whatever the last input was.
      - code_steps (its first measured frame follows the overrange frame)
+
+Second review
+-------------
+
+After the first transistor cut the whole landing was read again (netlists, benches, operating points at the extreme corners, and the OTA's .noise against the textbook expression), and the plan's later parts (the OTA sizing rule, layout, model, controller bench, flow and CPU time) were read against the specification alone. Findings R21 and R22 belong to the model. R34 and R35 were found in simulation while the corners were closed and the core was drawn, and R34 added a device to the integrator.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 32 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R17
+     - OTA noise. The first cut had gm_sink/gm1 = 1.05 and gm_load/gm1 = 0.38 at tt and 125 C. .noise gave 23.6 nV/rtHz against 15.7 from the textbook expression, because the kit's nfet_01v8 has a thermal-noise gamma of 2.3 to 3.1, and the folding sinks gave 71% of the white noise. The noise row kept only 5% of margin (190.6 against 200 uV).
+     - serious
+     - The OTA was resized from its noise expression. Each 10 uA sink unit stands on 10 kOhm of res_high_po, the fold is skewed (30 uA in each half of the pair, 10 uA in each cascode) and the BOOST sinks are switched below their own resistors, so BOOST adds no sink current to the ramp state. At 125 C the noise factor is 2.24 to 2.50 while ramping and 2.10 to 2.33 in reset. The noise row read 143 to 158 uV on the schematic with this OTA, and reads 94 to 110 uV with the extracted integrator and the assist switch of R34.
+     - ota_noise_factor_ramp and ota_noise_factor_reset (schematic run of ``make design-figures``), noise
+   * - R18
+     - A sink rule of gm_sink below 0.5 gm1 with plain sinks does not fit the headroom. At ff and 125 C a plain sink needs about 0.38 V of vdsat, so the stack needs 0.57 V under a ramp floor of 0.45 V.
+     - serious
+     - The rule is met as a noise factor of at most 3, by degeneration. The sinks keep 62 mV or more beyond vdsat at every corner.
+     - ota_margin
+   * - R19
+     - In the boosted reset the load mirror was 3 mV into triode at ss_cold at the sampling edge, and the tail kept 36 mV. No row failed, because margins were printed only while ramping.
+     - major
+     - The load mirror's gate is fed through 110 kOhm from the sink-drop replica, which keeps it clear in reset, and the boost tail is two units. Every output device and tail keeps at least 50 mV at the sampling edge, the ramp start and the ramp top (62 mV least, ff_hot).
+     - ota_margin prints every margin in both states
+   * - R20
+     - The preamp's first-stage tail had 20 mV of margin at ss_cold with X = Y = VB (VB = 0.241 V).
+     - major
+     - The first-stage tail is fed from a wide diode, and stage 1's loads are NMOS over copies of the VB resistor, so its common mode follows VB. The least preamp margin is 137 mV (ss_cold).
+     - preamp_margin
+   * - R21
+     - With 8 conversions a code and 0.1 to 0.2 LSB of comparator noise, a histogram DNL of a perfect converter reads 0.4 to 0.6 LSB.
+     - serious
+     - Belongs to the model: INL and DNL will come from noise-free transition levels, and a histogram of at least 64 conversions a code is reported beside them.
+     - not built yet (signoff/pending: model)
+   * - R22
+     - A quadratic ramp cannot carry a droop at the ramp start. A 2 LSB lag over the first 10% of the span is 1.62 LSB of INL, and a quadratic fit gives 0.41 LSB and misses codes 0 to 128 by 1.2 LSB.
+     - major
+     - Belongs to the model: its ramp will be a residue table of 64 to 128 points from the ramp bench.
+     - not built yet (signoff/pending: model)
+   * - R23
+     - The extracted integrator is flat, so a stability bench has nowhere to open the loop.
+     - major
+     - OUT and RAMP, and RLOW and VSS, are separate ports of the integrator, joined by the level above. The stability and noise benches open the loop between OUT and RAMP.
+     - stability, noise
+   * - R24
+     - A swapped pair gate is one of signoff's general faults, not a slip special to this layout.
+     - minor
+     - The planted layout fault ties the input pair's well to VDDA in place of its common source.
+     - the [[fault]] of the integrator configuration, caught by lvs
+   * - R25
+     - An n-well ring on VDDA around every PMOS would short the pair's common-source well.
+     - minor
+     - The pair has a well and tap ring of its own, on the common source.
+     - lvs
+   * - R26
+     - Fifteen whole-macro runs a landing at 5 to 7 minutes each do not fit a machine with 2 cores.
+     - minor
+     - All of CI is kept within 180 CPU-minutes. The agreement bench is to take no longer than the macro bench.
+     - CI log
+   * - R27
+     - The latch had no wire-load estimates, and the ramp bench drove its control lines from pulses through 200 Ohm where the macro has kit buffers.
+     - minor
+     - Estimates added on the latch's inner nodes and output, and the ramp bench drives its lines through sky130_fd_sc_hd__buf_2.
+     - ramp, code_steps
+   * - R28
+     - Time steps above 50 ps across the latch clock edge gave wrong decisions in the comparator's sizing bench, and the macro benches never ran with a capped step.
+     - major
+     - One frame of the macro at tt was run with the step capped at 40 ps. It gave code 49, as with the bench's own settings, and VALID rose at 2687.68 ns against 2687.65 ns. The benches keep their settings.
+     - recorded run (design notes)
+   * - R29
+     - At 125 C with high R and MIM, VB and the preamp's first-stage load both rose with the resistors, and the first-stage pair left saturation at the decision. The preamp gain fell to 5 to 16 and the noise reached 216 uV (ss, 1.71 V), 319 uV (fs, 1.71 V) and 382 uV (fs, 1.89 V). The three corners then locked all took the low resistor corner.
+     - serious
+     - A fourth locked corner, fs_hot_highrc. VB and the first-stage common mode are both set by copies of one resistor, so they move together. The noise at fs_hot_highrc is 94 uV, with the extracted integrator.
+     - every row at fs_hot_highrc, preamp_margin
+   * - R30
+     - At the high resistor corner the macro bench's third input read code 142 to 154, outside the lowest 128 codes, so code_steps was not measured.
+     - major
+     - Inputs of 13.1, 28.639 and 44.178 mV, within the lowest 128 codes at every corner.
+     - code_steps at fs_hot_highrc
+   * - R31
+     - At ss, -40 C, 1.71 V with high R and MIM the preamp's first-stage tail was 50 mV into triode (sf at -40 C: 7 mV), and at fs and 125 C the OTA's NMOS cascode kept 8 mV at the ramp start.
+     - major
+     - Fixed with R19 and R20.
+     - crossings table of the datasheet
+   * - R32
+     - The tt code-step row could fail on one code flip. With a predicted step of 48.0016 counts a step of 47 reads 1.0016 LSB, and with a 2 kOhm source the second input read 64 in place of 65.
+     - major
+     - The source resistance moves the charge that Sb injects into X at the sampling edge. From 500 Ohm to 2 kOhm the sampled level of X moved by 0.103, 0.135 and 0.107 mV at 10, 30 and 60 mV, nearly a common offset, which moved one code across its edge. The inputs are now 15.539 mV apart. On the extracted integrator at tt each predicted step is 33.71 counts, so quantization alone gives at most 0.71 LSB against the 1 LSB limit, and the other corners have a limit of 2 LSB.
+     - code_steps_typical, and the macro bench at 2 kOhm (datasheet)
+   * - R33
+     - A clock given as a PWL with 300 ps edges and seeded jitter stopped ngspice with a d_cosim time reversal under Gear.
+     - minor
+     - With the benches' present settings (Gear, default trtol) a PWL clock with 300 ps edges and a seeded jitter of up to 20 ps ran clean through one macro frame at all four corners (codes 49, 31, 36 and 70). No bench limit is needed.
+     - recorded run (design notes)
+   * - R34
+     - After an overrange frame X ends below VB, so when SAMPLE rises X is pulled up and pushes RAMP up through Cr, and the reset must move about 2.5 times the usual charge through Cr. The resized OTA slews RAMP at 3 to 5 V/us in reset, and at tt RAMP was still 25 mV above VREF at the sampling edge. In the macro bench on the schematic the first code after the overrange frame read 58 against 19 at tt and 67 against 12 at ff_hot. The ramp bench has no frame after an overrange frame, so it did not show this.
+     - serious
+     - A switch of 4 um by 1 um (about 1.5 kOhm) pulls RAMP to VREF while BOOST is high, and the OTA's reset loop alone sets the ramp start after BOOST falls at cycle 50. More boost current was not used, because with the pair in weak inversion the slew rate in reset rises only with the loop's crossover, which the drawn core's phase margin does not allow (R35).
+     - code_steps (its first measured frame follows an overrange frame)
+   * - R35
+     - The drawn core's wiring adds about 210 fF to each folding node and 590 fF to the tail. On the extracted netlist the boosted reset loop kept 54.3 deg at ss_cold, 57.8 deg at ff_hot and 58.8 deg at tt.
+     - major
+     - Two MIM units (2.5 pF in all) load OUT. The reset loop that sets the ramp start is the one after BOOST falls, since the assist switch holds RAMP while BOOST is high. Twice that load slowed the recovery from plate A's step past the ramp start (1.07 mV against 0.1 at ss_cold).
+     - stability_reset on the extracted integrator

@@ -12,7 +12,7 @@ import matplotlib.pyplot as plt
 
 ROOT = Path(__file__).resolve().parents[1]
 RUN = ROOT / "build" / "signoff" / "kloslope" / "spec"
-CORNERS = ["tt", "ss_cold", "ff_hot"]
+CORNERS = ["tt", "ss_cold", "ff_hot", "fs_hot_highrc"]
 sys.path.insert(0, str(ROOT / "benches"))
 import measure  # noqa: E402
 
@@ -30,7 +30,7 @@ def ramp_deviation(axes):
     axes.axhline(-0.35, color="grey", linestyle="--", linewidth=0.8)
     axes.set_xlabel("count")
     axes.set_ylabel("deviation from best-fit line (mV)")
-    axes.set_title("Ramp linearity, schematic, third frame")
+    axes.set_title("Ramp linearity, extracted integrator, third frame")
     axes.legend(fontsize=8)
 
 
@@ -43,7 +43,7 @@ def loop_gain(magnitude, phase):
             phase.semilogx(table.scale, np.degrees(np.unwrap(np.angle(loop))), style)
     magnitude.axhline(0, color="grey", linewidth=0.8)
     magnitude.set_ylabel("loop gain (dB)")
-    magnitude.set_title("Integrator loop gain, schematic")
+    magnitude.set_title("Integrator loop gain, extracted integrator")
     magnitude.legend(fontsize=7, ncol=3)
     phase.axhline(-120, color="grey", linestyle="--", linewidth=0.8)
     phase.set_ylabel("phase (deg)")

@@ -27,38 +27,41 @@ A Miller integrator makes a ramp that starts at VREF. The input is sampled as ch
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), simulated in ngspice by `signoff run signoff/kloslope.toml` on this revision. The worst corner is named, and the datasheet gives every corner. Rows of the model, the controller bench, the reset test and the flow are not built yet and stand in `signoff/pending`, so the last line of that run is `SIGNOFF OPEN`, not `SIGNOFF PASS`.
+The integrator is drawn in Magic and extracted, and every bench of `signoff run signoff/kloslope.toml` simulates that extracted netlist, with the other analog blocks as their schematics. The figures below come from that run and from `signoff run signoff/kloslope_integrator.toml` on this revision, at the four corners tt, ss_cold, ff_hot and fs_hot_highrc. The worst corner is named, and the datasheet gives every corner. The integrator's configuration ends in `SIGNOFF PASS`. Rows of the model, the controller bench, the reset test and the flow are not built yet and stand in `signoff/pending`, so the macro's run ends in `SIGNOFF OPEN`, not `SIGNOFF PASS`.
 
 | Row | Limit | Worst figure | At | Source |
 |---|---|---|---|---|
-| ramp_linearity | at most 0.35 mV | 0.068 mV | tt | schematic (the row asks for the extracted integrator, which is not drawn yet) |
-| stability_reset | at least 60 deg | 69.3 deg | ss_cold | schematic |
-| stability_ramp | at least 60 deg | 75.9 deg | ss_cold | schematic |
-| noise | at most 200 uV rms | 190.6 uV rms | tt at 125 C | schematic, .noise estimate |
-| noise_stretch (stretch) | at most 120 uV rms | 190.6 uV rms, missed | tt at 125 C | schematic, .noise estimate |
-| code_steps | at most 2 LSB | 0.96 LSB | ff_hot | schematic, whole macro |
-| code_steps_typical | at most 1 LSB | 0.003 LSB | tt | schematic, whole macro |
-| code_steps_mismatch | at most 2 LSB | 1.13 LSB | tt, sample 2 of 5 | schematic, whole macro |
-| wakeup | at most 2 LSB | 0 LSB | every corner | schematic, whole macro |
-| powerdown_current | at most 5 uA | 0.97 uA | ff_hot | schematic, whole macro |
-| active_power | at most 1.3 mW | 1.08 mW | tt | schematic, whole macro |
-| ramp_start_shift (own row) | at most 0.1 mV | 0.051 mV | ff_hot | schematic |
-| powerdown_current_iref_on (own row) | at most 5 uA | 0.97 uA | ff_hot | schematic, whole macro |
+| ramp_linearity | at most 0.35 mV | 0.032 mV | ss_cold | extracted integrator, both configurations |
+| stability_reset | at least 60 deg | 69.6 deg | ss_cold | extracted integrator |
+| stability_ramp | at least 60 deg | 72.4 deg | ss_cold | extracted integrator |
+| noise | at most 200 uV rms | 110.0 uV rms | ss_cold at 125 C | extracted integrator, other blocks schematic, .noise estimate |
+| noise_stretch (stretch) | at most 120 uV rms | 110.0 uV rms, met | ss_cold at 125 C | as noise |
+| code_steps | at most 2 LSB | 1.17 LSB | fs_hot_highrc | whole macro, extracted integrator |
+| code_steps_typical | at most 1 LSB | 0.71 LSB | tt | whole macro, extracted integrator |
+| code_steps_mismatch | at most 2 LSB | 0.69 LSB | tt, sample 5 of 5 | whole macro, extracted integrator |
+| wakeup | at most 2 LSB | 0 LSB | every corner | whole macro, extracted integrator |
+| powerdown_current | at most 5 uA | 2.11 uA | ff_hot | whole macro, extracted integrator |
+| active_power | at most 1.3 mW | 1.17 mW | tt | whole macro, extracted integrator |
+| ramp_start_shift (own row) | at most 0.1 mV | 0.059 mV | ff_hot | extracted integrator |
+| powerdown_current_iref_on (own row) | at most 5 uA | 2.11 uA | ff_hot | whole macro, extracted integrator |
+| DRC, LVS (integrator) | no violation, match | no violation, 71 devices match | | layout |
 | inl, dnl, sfdr, model_agreement | | not built | | model |
 | logic_bench, logic_reset, flow rows | | not built | | controller |
+
+`make design-figures` runs the OTA and preamp benches that need the schematic, because their device probes do not survive extraction, and judges four rows of the project's own: the OTA's noise factor at 125 C (at most 3: 2.50 while ramping and 2.33 in reset, worst at ss_cold) and the least margin beyond vdsat of the OTA (62.0 mV, ff_hot) and of the preamp (136.5 mV, ss_cold), each at least 50 mV. `make crossings` runs the benches once, outside CI, at six corners that the specification's ranges also allow, and the datasheet records every figure.
 
 The two rows marked as own are the project's additions to the locked rows. One keeps the ramp start clear of the step from grounding plate A after sampling, the other keeps the power-down current low when the reference current stays on.
 
 ## Getting started
 
-You need the kit under `$PDK_ROOT/sky130A`, ngspice 45 with its Icarus Verilog bridge (d_cosim with `ivlng`), Icarus Verilog, Yosys, Python 3 with NumPy, and `signoff`, the project's sign-off tool. `signoff` judges every row of the specification, and only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is on the list in `signoff/pending`.
+You need the kit under `$PDK_ROOT/sky130A`, ngspice 45 with its Icarus Verilog bridge (d_cosim with `ivlng`), Icarus Verilog, Yosys, Magic and Netgen for the integrator layout, Python 3 with NumPy, and `signoff`, the project's sign-off tool. `signoff` judges every row of the specification, and only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is on the list in `signoff/pending`.
 
 Two commands do all the set-up and work on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make` | builds the controller for ngspice and converts three DC inputs on the transistor macro at tt, printing the codes |
-| `make test` | runs the unit tests, the controller tests and the whole sign-off, then prints `signoff/pending` (this is what `.ci/run` calls) |
+| `make` | builds the controller for ngspice, draws the integrator, and converts three DC inputs on the transistor macro at tt, printing the codes |
+| `make test` | runs the unit tests, the controller tests, the schematic-only design figures and both sign-off configurations, then prints `signoff/pending` (this is what `.ci/run` calls) |
 
 `.ci/run` installs what the tests use (pytest) and then calls `make test`.
 
@@ -70,12 +73,12 @@ A frame is 1111 cycles of CLK (5.555 us, 180.02 kS/s). Every analog control line
 
 | Cycle | Event |
 |---|---|
-| 1104 | RAMP_RST, BOOST and SAMPLE rise, HOLD_GND falls, OVR with CODE 1023 is given if no TRIP came |
+| 1104 | RAMP_RST, BOOST and SAMPLE rise, HOLD_GND falls, OVR with CODE 1023 is given if no TRIP came. BOOST raises the OTA currents and closes a switch that pulls RAMP toward VREF |
 | 1105 | TRACK rises: plate A follows VIN while X and Y are held at VB and the ramp resets |
 | 32 | SAMPLE falls: the sampling instant |
 | 33 | TRACK falls |
-| 34 | HOLD_GND rises: plate A to VSS, with BOOST still on so that RAMP recovers from the step |
-| 50 | BOOST falls |
+| 34 | HOLD_GND rises: plate A to VSS, with BOOST still on so that RAMP is held through the step |
+| 50 | BOOST falls, and the OTA's reset loop alone sets the ramp start |
 | 64 | RAMP_RST falls: the ramp starts, 16 counts before count 0 |
 | 76 | latch clock enabled |
 | 80 to 1103 | count 0 to 1023. TRIP is sampled as a level on each CLK edge, and the first count with TRIP high is latched into CODE with a one-cycle VALID. The latch clock stops once the decision is in. |
@@ -102,8 +105,9 @@ While RST_N is low, while PD is high and for 400 cycles (2 us) after PD falls, t
 | Folder | Contents |
 |---|---|
 | `cells/` | one SPICE subcircuit a file: bias, OTA, integrator, track-and-hold, preamp, latch, comparator, analog top and the macro |
+| `layout/` | the Magic Tcl script that draws the OTA and the integrator (`make layout` writes them to `build/layout`) |
 | `rtl/`, `sim/` | the controller and its d_cosim wrapper |
-| `benches/` | ngspice benches and `measure.py`, which turns their data files into figures |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `benches/` | ngspice benches, `measure.py`, which turns their data files into figures, and the configurations for the crossings and the schematic-only design figures |
+| `signoff/` | the two sign-off configurations (the macro, and the drawn integrator alone), the locked limits and the pending list |
 | `tests/` | unit tests of the measurements, the loop-gain formula and the controller |
 | `doc/` | datasheet, design review and design notes |
