@@ -15,7 +15,7 @@ build: build/ctrl/kloslope_ctrl.vvp layout
 include mk/ctrl.mk
 include mk/layout.mk
 
-# Unit tests, controller tests, then the whole sign-off
+# Unit tests, controller tests, the schematic design figures, then both sign-off configurations
 test: unit ctrl-test design-figures signoff
 
 unit: build
@@ -34,7 +34,7 @@ plots:
 	$(PYTHON) doc/plots.py
 
 # Corner crossings, outside CI: the block benches and design figures at all six, the macro at the first three
-# Every step runs whatever the one before gave, and the target fails if any step failed.
+# Each step runs even if the one before failed, and the target fails if any did.
 CROSSINGS := ss_cold_highrc,ss_hot_highrc,ff_hot_lowvdd,ff_cold_highvdd,sf_cold,fs_hot_highvdd_highrc
 crossings: build
 	status=0; \

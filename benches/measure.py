@@ -218,7 +218,7 @@ def steps(args):
         if over or not 1 <= code < LOW_CODES:
             raise MeasureError(f"frame {frame} reads code {code}, ovr {over}, outside codes 1 to {LOW_CODES - 1}")
 
-    # Fit the ramp copy
+    # Fit the ramp
     samples = ramp_samples(table, args.ramp_column, args.start, args.period, args.counts)
     slope, _ = fit_line(samples)
     if slope <= 0:

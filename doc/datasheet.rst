@@ -59,7 +59,7 @@ Corners
 Performance
 -----------
 
-Every figure in this section comes from one run of ``signoff run signoff/kloslope.toml`` on this revision, with the extracted integrator in every bench and the other blocks as schematics. Noise is an estimate from .noise at 125 C, because ngspice has no periodic noise analysis and its devices are silent in a transient.
+Apart from the 2 kOhm case below, every figure in this section comes from one run of ``signoff run signoff/kloslope.toml`` on this revision, with the extracted integrator in every bench and the other blocks as schematics. Noise is an estimate from .noise at 125 C, because ngspice has no periodic noise analysis and its devices are silent in a transient.
 
 .. list-table::
    :header-rows: 1
