@@ -1,6 +1,5 @@
 * kloslope noise bench: .noise of each block, referred to the input and summed in quadrature
 .include ../cells/kloslope_comparator.spice
-.include ../cells/kloslope_integrator.spice
 
 .param vdd=1.8 track_on=1 sample_on=1 hold_on=0 vref_ac=0 cmp_ac=0 ctotal_over_cs=2
 

@@ -11,7 +11,6 @@ RPD pd_src pd 50
 VIN vin_src 0 0.75
 RVIN vin_src vin 500
 
-
 * KLU is used for speed here, since the deck runs no .noise.
 .option klu
 .tran 0.1n {tf0+2222*tc+10n} 0 1n

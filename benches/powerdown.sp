@@ -13,7 +13,6 @@ RPD pd_src pd 50
 VIN vin_src 0 0.25
 RVIN vin_src vin 500
 
-
 * KLU is used for speed here, since the deck runs no .noise.
 .option klu
 .tran 0.1n {tpd+4u} 0 1n

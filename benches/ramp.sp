@@ -1,6 +1,7 @@
 * kloslope ramp bench: integrator with its real load, three frames, full input step before the third
 .include ../cells/kloslope_analog.spice
 .include ../cells/kloslope_comparator.spice
+* The integrator's own configuration lists no other block, so its run takes these from the deck.
 .include ../cells/kloslope_bias.spice
 .include ../cells/kloslope_track_hold.spice
 .include ../cells/kloslope_preamp.spice
@@ -10,40 +11,7 @@
 .param tstart={t0+(2222+80)*tc} ttop={t0+(2222+1103)*tc} tprev={t0+(1111+80)*tc}
 .csparam tstart={tstart} ttop={ttop} tprev={tprev}
 
-* supplies and references
-VDDA vdda 0 {vdd}
-IREF vdda iref 10u
-RIREF vdda iref 10meg
-VREF vref_src 0 0.45
-RVREF vref_src vref 50
-VPD pd 0 0
-
-* input: steps from vin_low to vin_high during the ramp of frame 1
-VIN vin_src 0 pwl(0 {vin_low} {t0+(1111+1000)*tc} {vin_low} {t0+(1111+1000)*tc+1n} {vin_high})
-RVIN vin_src vin 500
-
-* frame controls from bench drivers with real edges, through kit buffers as in the macro
-VDDD vddd 0 {vdd}
-VTR track_src 0 pulse({vdd} 0 {t0+33*tc} {edge} {edge} {(1105-33)*tc-edge} {per})
-VSA sample_src 0 pulse({vdd} 0 {t0+32*tc} {edge} {edge} {(1104-32)*tc-edge} {per})
-VHG hold_src 0 pulse(0 {vdd} {t0+34*tc} {edge} {edge} {(1104-34)*tc-edge} {per})
-VBS boost_src 0 pulse({vdd} 0 {t0+50*tc} {edge} {edge} {(1104-50)*tc-edge} {per})
-VRS reset_src 0 pulse({vdd} 0 {t0+64*tc} {edge} {edge} {(1104-64)*tc-edge} {per})
-XBTR track_src 0 0 vddd vddd track sky130_fd_sc_hd__buf_2
-XBSA sample_src 0 0 vddd vddd sample sky130_fd_sc_hd__buf_2
-XBHG hold_src 0 0 vddd vddd hold sky130_fd_sc_hd__buf_2
-XBBS boost_src 0 0 vddd vddd boost sky130_fd_sc_hd__buf_2
-XBRS reset_src 0 0 vddd vddd reset sky130_fd_sc_hd__buf_2
-CTR track 0 20f
-CSA sample 0 20f
-CHG hold 0 20f
-CBS boost 0 20f
-CRS reset 0 20f
-VLC latch_clk 0 0
-
-* device under test
-XDUT vdda 0 vin vref iref pd track sample hold reset boost latch_clk trip kloslope_analog
-CTRIP trip 0 5f
+.include frame_rig.inc
 
 .tran 1n {ttop+20n} 0 1n
 .save v(xdut.ramp)

@@ -1,6 +1,5 @@
 * kloslope stability bench: integrator loop gain in reset and while ramping, Tian probe at the OTA output
 .include ../cells/kloslope_comparator.spice
-.include ../cells/kloslope_integrator.spice
 
 .param vdd=1.8
 
