@@ -100,7 +100,7 @@ Benches
 -------
 
 Whole-macro runs too slow with the extracted integrator
-   The extracted integrator has about 220 device instances against 71 in its schematic, because every finger and dummy is a device. With the macro bench also simulating a copy of the integrator for the slope, one macro run took over 20 minutes, and all of CI would have needed about 400 CPU-minutes. The macro bench now fits the slope to the macro's own ramp in frame 2, stops after the third decision, and the transient benches use KLU (13% faster in a ramp bench run). A macro run now takes about 8.5 minutes, and a clean-clone CI run 129 CPU-minutes.
+   The extracted integrator has about 220 device instances against 71 in its schematic, because every finger and dummy is a device. With the macro bench also simulating a copy of the integrator for the slope, one macro run took over 20 minutes, and all of CI would have needed about 400 CPU-minutes. The macro bench now fits the slope to the macro's own ramp in frame 2, stops after the third decision, and the transient benches use KLU (13% faster in a ramp bench run). A macro run now takes about 8.5 minutes, and a clean-clone CI run 132 CPU-minutes.
 
 Measures with param in batch mode
    In a deck run with ``-b`` and a control section, ``.meas ... param=`` printed its value once and then failed with "insertnumber: fails". The margins of the ramp bench are computed with ``meas`` and ``let`` inside the control section.

@@ -65,7 +65,7 @@ Two commands do all the set-up and work on a fresh machine:
 
 `.ci/run` installs what the tests use (pytest) and then calls `make test`.
 
-On 8 cores a clean-clone run of `.ci/run` on this revision took 24.5 minutes and 129 CPU-minutes, most of it in the whole-macro benches with the extracted integrator. The longest single ngspice run, a macro bench, took about 9 minutes while eight runs shared the cores.
+On 8 cores a clean-clone run of `.ci/run` on this revision took 25 minutes and 132 CPU-minutes, most of it in the whole-macro benches with the extracted integrator. The longest single ngspice run, a macro bench, took about 9 minutes while eight runs shared the cores.
 
 ## Conversion frame
 
