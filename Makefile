@@ -4,16 +4,18 @@ PYTHON ?= python3
 CONFIG := signoff/kloslope.toml
 CONFIGS := signoff/kloslope_integrator.toml signoff/kloslope.toml
 
-.PHONY: all build test unit signoff plots clean crossings design-figures
+.PHONY: all build test unit signoff plots clean crossings design-figures mismatch-figures
 
 # Convert three DC inputs on the transistor macro at tt
 all: build
 	signoff sim $(CONFIG) macro --corner tt --samples 0
 
-build: build/ctrl/kloslope_ctrl.vvp layout
+build: build/ctrl/kloslope_ctrl.vvp model-build layout
 
 include mk/ctrl.mk
+include mk/model.mk
 include mk/layout.mk
+include mk/flow.mk
 
 # Unit tests, controller tests, the schematic design figures, then both sign-off configurations
 test: unit ctrl-test design-figures signoff
@@ -50,3 +52,7 @@ crossings: build
 design-figures: build
 	signoff sim benches/schematic.toml ota_noise ota_margins preamp_margins --schematic --samples 0 \
 		--out build/signoff/design-figures
+
+# Spread of the comparator offset and of Cr/Cs over five mismatch samples at tt, outside CI
+mismatch-figures: build
+	signoff sim benches/mismatch.toml blocks --corner tt --samples 5 -j 5 --out build/signoff/mismatch

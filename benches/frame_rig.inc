@@ -7,17 +7,13 @@ VREF vref_src 0 0.45
 RVREF vref_src vref 50
 VPD pd 0 0
 
-* input: steps from vin_low to vin_high during the ramp of frame 1
-VIN vin_src 0 pwl(0 {vin_low} {t0+(1111+1000)*tc} {vin_low} {t0+(1111+1000)*tc+1n} {vin_high})
-RVIN vin_src vin 500
-
 * frame controls from bench drivers with real edges, through kit buffers as in the macro
 VDDD vddd 0 {vdd}
-VTR track_src 0 pulse({vdd} 0 {t0+33*tc} {edge} {edge} {(1105-33)*tc-edge} {per})
-VSA sample_src 0 pulse({vdd} 0 {t0+32*tc} {edge} {edge} {(1104-32)*tc-edge} {per})
-VHG hold_src 0 pulse(0 {vdd} {t0+34*tc} {edge} {edge} {(1104-34)*tc-edge} {per})
-VBS boost_src 0 pulse({vdd} 0 {t0+50*tc} {edge} {edge} {(1104-50)*tc-edge} {per})
-VRS reset_src 0 pulse({vdd} 0 {t0+64*tc} {edge} {edge} {(1104-64)*tc-edge} {per})
+VTR track_src 0 pulse({vdd} 0 {t0+31*tc} {edge} {edge} {(1105-31)*tc-edge} {per})
+VSA sample_src 0 pulse({vdd} 0 {t0+30*tc} {edge} {edge} {(1104-30)*tc-edge} {per})
+VHG hold_src 0 pulse(0 {vdd} {t0+32*tc} {edge} {edge} {(1104-32)*tc-edge} {per})
+VBS boost_src 0 pulse({vdd} 0 {t0+48*tc} {edge} {edge} {(1104-48)*tc-edge} {per})
+VRS reset_src 0 pulse({vdd} 0 {t0+56*tc} {edge} {edge} {(1104-56)*tc-edge} {per})
 XBTR track_src 0 0 vddd vddd track sky130_fd_sc_hd__buf_2
 XBSA sample_src 0 0 vddd vddd sample sky130_fd_sc_hd__buf_2
 XBHG hold_src 0 0 vddd vddd hold sky130_fd_sc_hd__buf_2

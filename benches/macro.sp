@@ -9,9 +9,9 @@ VPD pd_src 0 0
 RPD pd_src pd 50
 
 * The inputs are 15.539 mV apart, 33.7 counts of the extracted ramp at tt, so at tt quantization alone moves
-* a step figure by at most 0.72 LSB. The highest input stays below code 128 at the high resistor corner,
-* where the ramp is slowest.
-.param rsrc=500 vin_over=0.75 vin1=13.1m vin2=28.639m vin3=44.178m
+* a step figure by at most 0.72 LSB. The lowest input stays above code 0 at ss_cold, where the ramp is
+* fastest, and the highest below code 128 at the high resistor corner, where it is slowest.
+.param rsrc=500 vin_over=0.75 vin1=16.0m vin2=31.539m vin3=47.078m
 .param tchange={600*tc}
 .param tend={tf0+(3*1111+250)*tc}
 

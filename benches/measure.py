@@ -324,16 +324,21 @@ def build_parser():
     return parser
 
 
-def main(argv=None):
+def run_commands(parser, errors, script, argv=None):
+    """Run a subcommand and print its figures, or its error on one line."""
     try:
-        args = build_parser().parse_args(argv)
+        args = parser.parse_args(argv)
         figures = args.run(args)
-    except MeasureError as error:
-        print(f"measure.py: {error}", file=sys.stderr)
+    except errors as error:
+        print(f"{script}: {error}", file=sys.stderr)
         return 1
     for name, value in figures:
         print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")
     return 0
+
+
+def main(argv=None):
+    return run_commands(build_parser(), MeasureError, "measure.py", argv)
 
 
 if __name__ == "__main__":

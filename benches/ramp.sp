@@ -13,6 +13,10 @@
 
 .include frame_rig.inc
 
+* input: steps from vin_low to vin_high during the ramp of frame 1
+VIN vin_src 0 pwl(0 {vin_low} {t0+(1111+1000)*tc} {vin_low} {t0+(1111+1000)*tc+1n} {vin_high})
+RVIN vin_src vin 500
+
 .tran 1n {ttop+20n} 0 1n
 .save v(xdut.ramp)
 

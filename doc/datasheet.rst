@@ -1,7 +1,76 @@
 kloslope datasheet
 ==================
 
-kloslope is a 10-bit single-slope ADC hard macro on SKY130. A Miller integrator makes a ramp from VREF, the input is sampled as charge on a node X that the ramp returns to its sampled level, and a two-stage preamplifier with a clocked latch reports the crossing to a SystemVerilog controller, which counts CLK and latches the code. The integrator is drawn in Magic and every bench simulates its extracted netlist. The other analog blocks are simulated as their schematics. Every figure on this page names its run and its view. Offset and gain error are untrimmed.
+kloslope is a 10-bit single-slope ADC hard macro on SKY130 for a sensor-readout channel. It converts a ground-referenced input of 0 to 0.5 V at 180 kS/s from a 200 MHz count clock. A Miller integrator makes a ramp from VREF, the input is sampled as charge on a node X that the ramp returns to its sampled level, and a two-stage preamplifier with a clocked latch reports the crossing to a SystemVerilog controller, which counts CLK and latches the code. Because X is back at its sampled level at every decision, the comparator works at one operating point for every code. Offset and gain error are untrimmed and reported below.
+
+The integrator is drawn in Magic, and every transistor bench simulates its extracted netlist. The bias generator, track-and-hold and comparator are simulated as schematics with wire-load estimates. INL, DNL and SFDR come from a real-number model of the macro whose parameters are simulated at each corner. Every figure on this page names the run that made it and its view.
+
+Block diagram
+-------------
+
+::
+
+                 TRACK           HOLD_GND
+     VIN ---------[TG]----+----------[sw]---- VSS
+                          | plate A
+                         === Cs 8 pF
+             Cr 8 pF      |                       preamp         latch
+     RAMP ---||-----------X------------------ INP [st1]-[st2]--[LATCH_CLK]-- TRIP --> controller
+                          |                                                           |
+                         [Sb] SAMPLE      +-- INN                                     |
+                          |               |                                           |
+     VB (follower) -------+------[Sy]-----Y --=== Cy 16 pF -- VSS                     |
+                                                                                      |
+     VREF ---- OTA INP                  Cint 10 pF     CODE[9:0] VALID OVR READY <----+
+               OTA INN --+--------------||-----+---- RAMP       TRACK SAMPLE HOLD_GND
+                         |    [reset switch]   |                RAMP_RST BOOST LATCH_CLK
+                         R 461 kOhm  RAMP_RST  |
+                         |                     |
+                        VSS      OTA out ------+
+     IREF, PD --> bias generator --> every analog block       CLK, RST_N, PD --> controller
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - VDDA, VDDD, VSS
+     - supply
+     - analog and controller supplies, 1.71 to 1.89 V, one ground
+   * - VIN
+     - analog in
+     - input, 0 to 0.5 V nominal span
+   * - VREF
+     - analog in
+     - reference voltage, 0.45 V: ramp start, OTA common mode and, through R, the ramp slope
+   * - IREF
+     - analog in
+     - reference current, 10 uA sunk into the macro
+   * - CLK
+     - in
+     - 200 MHz count clock
+   * - RST_N
+     - in
+     - asynchronous reset, active low
+   * - PD
+     - in
+     - power-down, 1 = off
+   * - CODE0 to CODE9
+     - out
+     - result, valid while VALID is high and held until the next one
+   * - VALID
+     - out
+     - one-cycle strobe when CODE is loaded, once a frame
+   * - OVR
+     - out
+     - no decision within 1024 counts (CODE = 1023)
+   * - READY
+     - out
+     - the wake-up wait after reset or power-down has passed
 
 Operating conditions
 --------------------
@@ -16,13 +85,50 @@ Operating conditions
    * - Temperature
      - -40 to 125 C
    * - VIN
-     - 0 to 0.5 V nominal span; the span in 1024 counts is the ramp span below
+     - 0 to 0.5 V nominal span. The span that fits in 1024 counts is the ramp span below.
    * - VREF
      - 0.45 V from a reference source
    * - IREF
      - 10 uA sunk into the macro
    * - CLK
      - 200 MHz, one conversion per 1111 cycles (180.02 kS/s)
+
+Conversion frame and timing
+---------------------------
+
+A frame is 1111 cycles of CLK (5.555 us). Every analog control line is registered in the controller and reaches its block through a sky130_fd_sc_hd buffer.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cycle
+     - Event
+   * - 1104
+     - RAMP_RST, BOOST and SAMPLE rise and HOLD_GND falls. OVR with CODE 1023 is given if no decision came.
+   * - 1105
+     - TRACK rises: plate A follows VIN while X and Y are held at VB and the ramp resets.
+   * - 30
+     - SAMPLE falls: the sampling instant.
+   * - 31
+     - TRACK falls.
+   * - 32
+     - HOLD_GND rises: plate A goes to VSS, with BOOST still on.
+   * - 48
+     - BOOST falls, and the OTA's reset loop alone sets the ramp start.
+   * - 56
+     - RAMP_RST falls: the ramp starts, 24 counts before count 0.
+   * - 76
+     - The latch clock starts.
+   * - 80 to 1103
+     - Count 0 to 1023. The first count with the comparator's decision high is latched into CODE with a one-cycle VALID, and the latch clock stops.
+
+CODE is about VIN divided by the ramp step, less 24, plus the offset of the comparator and the reset and the preamp's delay of eight to ten counts. An input above the ramp span gives CODE 1023 with OVR. The ramp span in 1024 counts follows the resistor and MIM corners, from about 0.35 V with the high resistor and MIM to 0.65 V at ss_cold with the low ones (see R11 in the design review).
+
+BOOST raises the OTA's tail and folding currents and closes a switch of about 1.5 kOhm from RAMP to VREF, so that the ramp resets from its top within the frame even after an overrange frame, and RAMP is held while plate A is grounded. The 24 counts of lead-in let the dip that the reset switch leaves on RAMP decay before the decisions of the lowest codes, which the preamp takes on X as it was eight to ten counts earlier (R36 in the design review).
+
+The first code after an overrange frame carries a memory of that frame at hot, slow corners. The preamp is still slewing out of its negative saturation at the sampling edge, and X is sampled up to 0.4 mV above Y. At fs_hot_highrc that code reads one to two counts low (R37 in the design review). Later frames are not affected.
+
+While RST_N is low, while PD is high and for 400 cycles (2 us) after PD falls, the controller holds TRACK, SAMPLE, RAMP_RST and BOOST high, HOLD_GND low and the latch clock stopped, and READY low. Frame 0 starts from that state.
 
 Corners
 -------
@@ -56,102 +162,209 @@ Corners
      - 125 C
      - high
 
-Performance
------------
+Results
+-------
 
-Apart from the 2 kOhm case below, every figure in this section comes from one run of ``signoff run signoff/kloslope.toml`` on this revision, with the extracted integrator in every bench and the other blocks as schematics. Noise is an estimate from .noise at 125 C, because ngspice has no periodic noise analysis and its devices are silent in a transient.
+Every figure in this table comes from one run of ``signoff run signoff/kloslope.toml`` on this revision, which ends in SIGNOFF PASS. The view says what was simulated: the extracted integrator with the other analog blocks as schematics, the whole macro on transistors (the same netlists, with the controller in d_cosim under Icarus), or the real-number model with its parameters from block runs at the same corner. The bench is the sign-off bench that printed the figure. Noise is an estimate from .noise at 125 C, because ngspice has no periodic noise analysis and its devices are silent in a transient. Limits are maxima unless marked.
 
 .. list-table::
    :header-rows: 1
+   :widths: 34 10 8 8 8 8 16 8
 
-   * - Figure
+   * - Row and figure
      - Limit
      - tt
      - ss_cold
      - ff_hot
      - fs_hot_highrc
-   * - Ramp deviation from its best-fit line (mV)
+     - View
+     - Bench
+   * - ramp_linearity: ramp deviation from its best-fit line (mV)
      - 0.35
-     - 0.020
-     - 0.032
-     - 0.013
-     - 0.032
-   * - Ramp step (mV per count)
-     - 
-     - 0.461
-     - 0.630
-     - 0.567
-     - 0.342
-   * - Ramp span in 1024 counts (V)
-     - 
-     - 0.472
-     - 0.645
-     - 0.580
-     - 0.350
-   * - Ramp start shift after a 0.65 V input step (mV)
+     - 0.008
+     - 0.031
+     - 0.009
+     - 0.008
+     - extracted integrator
+     - ramp
+   * - ramp_start_shift (own row): ramp at count 0 after a 0.65 V input step (mV)
      - 0.1
-     - 0.043
-     - 0.048
-     - 0.059
-     - 0.032
-   * - Phase margin in reset, after BOOST falls (deg)
-     - 60
+     - 0.040
+     - 0.045
+     - 0.056
+     - 0.030
+     - extracted integrator
+     - ramp
+   * - stability_reset: phase margin in reset, after BOOST falls (deg)
+     - 60 (min)
      - 73.1
      - 69.6
      - 71.4
      - 73.5
-   * - Phase margin while ramping (deg)
-     - 60
+     - extracted integrator
+     - stability
+   * - stability_ramp: phase margin while ramping (deg)
+     - 60 (min)
      - 75.4
      - 72.4
      - 73.8
      - 75.7
-   * - Noise, input-referred at 125 C (uV rms)
+     - extracted integrator
+     - stability
+   * - inl: INL, noise off (LSB)
+     - 1
+     - 0.055
+     - 0.060
+     - 0.043
+     - 0.148
+     - model
+     - model
+   * - dnl: DNL, noise off (LSB)
+     - 0.5
+     - 0.013
+     - 0.002
+     - 0.003
+     - 0.060
+     - model
+     - model
+   * - sfdr (stretch): SFDR of a sine at 95% of the span (dB)
+     - 66 (min)
+     - 83.0
+     - 81.4
+     - 84.5
+     - 81.2
+     - model
+     - model
+   * - model_agreement: largest code difference, model against transistors (LSB)
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - model and whole macro
+     - agreement
+   * - noise, noise_stretch: input-referred at 125 C, .noise estimate (uV rms)
      - 200 (stretch 120)
      - 99.3
      - 110.0
      - 107.3
      - 93.6
-   * - Code step error, three inputs after an overrange frame (LSB)
+     - extracted integrator, other blocks schematic
+     - noise
+   * - code_steps, code_steps_typical: code step error (LSB)
      - 2 (1 at tt)
-     - 0.71
-     - 0.67
+     - 0.57
+     - 0.66
      - 0.59
-     - 1.17
-   * - Codes of the three inputs (13.1, 28.639 and 44.178 mV)
-     - 
-     - 20, 54, 87
-     - 11, 35, 60
-     - 13, 40, 68
-     - 31, 77, 123
-   * - Wake-up code error, 2 us after PD falls (LSB)
+     - 1.58
+     - whole macro
+     - macro
+   * - wakeup: code error 2 us after PD falls (LSB)
      - 2
      - 0
      - 0
      - 0
      - 0
-   * - Power-down VDDA current, reference current off (uA)
+     - whole macro
+     - wakeup
+   * - powerdown_current: VDDA current in power-down, reference current off (uA)
      - 5
      - 0.90
      - 0.76
      - 2.11
      - 1.45
-   * - Power-down VDDA current, reference current on (uA)
+     - whole macro
+     - powerdown
+   * - powerdown_current_iref_on (own row): the same with the reference current on (uA)
      - 5
      - 0.90
      - 0.76
      - 2.11
      - 1.45
-   * - Active VDDA power, input above the span (mW)
+     - whole macro
+     - powerdown
+   * - active_power: VDDA power, input above the span (mW)
      - 1.3
-     - 1.17
+     - 1.166
      - 
      - 
      - 
+     - whole macro
+     - power
 
-With five fixed-seed mismatch samples at tt the code step error ranges from 0.42 to 0.69 LSB against a limit of 2 LSB, and the codes of the lowest input range from 16 to 24 (20 without mismatch), which is the spread of the offset of the comparator and the reset.
+The controller's rows run once, with no analog corner:
 
-With a 2 kOhm input source in place of 500 Ohm (``signoff sim signoff/kloslope.toml macro --corner tt --at rsrc=2000``) the codes at tt are the same, 20, 54 and 87, and the code step error is 0.71 LSB.
+.. list-table::
+   :header-rows: 1
+
+   * - Row and figure
+     - Limit
+     - Figure
+     - View
+     - Bench
+   * - logic_bench: failed checks of the controller bench
+     - 0
+     - 0
+     - model with an ideal analog set, Icarus
+     - logic
+   * - logic_reset: outputs unknown after reset
+     - 0
+     - 0
+     - controller RTL, Icarus
+     - logic
+   * - flow_violations: route violations
+     - 0
+     - 0
+     - stock OpenROAD flow, sky130hd
+     - flow
+   * - flow_setup_slow, flow_setup_fast: worst setup slack with a 5% derate (ns)
+     - 0 (min)
+     - 0.119 slow, 1.742 fast
+     - routed controller
+     - flow
+   * - flow_hold_slow, flow_hold_fast: worst hold slack with a 5% derate (ns)
+     - 0 (min)
+     - 0.428 slow, 0.150 fast
+     - routed controller
+     - flow
+
+The same runs catch the four planted faults. The OTA's cascode bias replica drawn thirty times too weak moves the model's INL to 1.46, 1.59 and 1.71 LSB at tt, ss_cold and ff_hot (0.45 LSB at fs_hot_highrc). A wake-up count of 40 fails 10 checks of the controller bench. A missing power-down pull on the reference line gives 26.6 to 28.1 uA in power-down with the reference current on. The input pair's well on VDDA fails the integrator's LVS.
+
+Whole macro
+~~~~~~~~~~~
+
+The macro bench converts an input above the span in frame 0 and then 16.0, 31.539 and 47.078 mV in frames 1 to 3. Its figure compares the code steps with those predicted from the slope of the macro's own ramp in frame 2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - 
+     - tt
+     - ss_cold
+     - ff_hot
+     - fs_hot_highrc
+   * - Codes after an overrange frame
+     - 18, 52, 86
+     - 7, 32, 57
+     - 10, 37, 65
+     - 31, 78, 123
+   * - Ramp step (mV per count)
+     - 0.461
+     - 0.630
+     - 0.567
+     - 0.342
+   * - Ramp span in 1024 counts (V)
+     - 0.472
+     - 0.645
+     - 0.580
+     - 0.350
+
+With five fixed-seed mismatch samples at tt the code step error ranges from 0.42 to 0.69 LSB, and the code of the lowest input ranges from 14 to 22 (18 without mismatch), which is the spread of the offset of the comparator and the sampling.
+
+At fs_hot_highrc the first input reads 31 after the overrange frame and 32 in the agreement bench, where frame 0 converts the same input. That is the memory of an overrange frame described with the conversion frame above.
+
+Noise
+~~~~~
 
 The noise figure is the sum in quadrature of three blocks, each referred to the input through Ctotal/Cs (2.09 to 2.10):
 
@@ -203,6 +416,168 @@ While BOOST is high the assist switch holds RAMP near VREF, and the ramp starts 
 .. figure:: loop_gain.png
 
    Loop gain of the integrator in reset after BOOST falls and while ramping, extracted integrator. Below about 100 kHz the ramp curves are set by the chokes that hold the bench's operating point, not by the OTA. Written by ``doc/plots.py`` from the last sign-off run.
+
+Linearity on the model
+----------------------
+
+INL, DNL and SFDR come from ``model/kloslope_model.sv``, a real-number model of the macro with the controller's RTL inside. Its ramp is the reset level plus a slope times time plus a residue table of 128 points, of which the first 32 cover the first 32 cycles, so that the dip at the ramp start is carried. X follows the charge on Cs, Cr and Ctotal with a leakage current, and the comparator decides at each latch clock edge on X as it was one preamp delay earlier, with its offset and a seeded Gaussian noise. Bias settling after power-down release scales the slope and the offset by an exponential.
+
+The model bench (``benches/model_bench.py``) simulates every parameter at the corner that sign-off sets, through the sign-off header and netlist, before it runs the model:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block run
+     - Parameters
+   * - Four frames of the analog blocks, sampling 30, 150 and 300 mV (``model_frames.sp``)
+     - ramp level at the sampling edge, slope over counts 0 to 1023, residue; Cs/Cr and the offset from the ramp swing at which X returns to Y; Cr/Ctotal near that point
+   * - Track-and-hold with the comparator as its load, three inputs (``model_track_hold.sp``)
+     - Ctotal from a known charge, and the leakage of X against Y at three levels
+   * - Comparator with the bias generator (``model_comparator.sp``)
+     - offset and gain from a DC sweep, delay against overdrive from ramps at 0.5, 1 and 2 times the X rate
+   * - The noise bench (``noise.sp``) at the corner's temperature
+     - comparator noise drawn at each latch edge, sampling and integrator noise drawn once a frame
+   * - Bias, integrator and comparator from a power-down release (``model_settling.sp``)
+     - time constant and amplitude of the settling of the ramp level and of the preamp output
+
+INL and DNL come from the code transition levels with the model's noise off, found by a bisection on each of the 1023 transitions to 2 uV, and are taken against the least-squares line through them. With the noise on the bench converts a slow ramp with at least 64 conversions a code on average and a coherent sine of 67 cycles in 4096 conversions at 95% of the span. The model runs in Verilator for speed, and it compiles without warnings in Icarus, where the controller bench runs it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Model figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - fs_hot_highrc
+   * - INL, noise off (LSB)
+     - 0.055
+     - 0.060
+     - 0.043
+     - 0.148
+   * - DNL, noise off (LSB)
+     - 0.013
+     - 0.002
+     - 0.003
+     - 0.060
+   * - Histogram DNL, noise on (LSB)
+     - 0.167
+     - 0.167
+     - 0.242
+     - 0.212
+   * - Least hits in a code of the histogram
+     - 55
+     - 55
+     - 52
+     - 52
+   * - SFDR (dB)
+     - 83.0
+     - 81.4
+     - 84.5
+     - 81.2
+   * - LSB, the fitted step of the transfer line (mV)
+     - 0.461
+     - 0.630
+     - 0.567
+     - 0.342
+   * - Gain error against 0.5 V in 1024 codes
+     - -5.6%
+     - +29.0%
+     - +16.1%
+     - -29.9%
+   * - Offset: input at which the fitted line passes code 0 (mV)
+     - 7.05
+     - 10.62
+     - 9.65
+     - 4.56
+   * - Comparator and sampling offset, referred to the input (mV)
+     - -0.85
+     - -1.06
+     - -1.04
+     - -0.48
+   * - Preamp delay at the ramp's rate (ns)
+     - 41.4
+     - 32.9
+     - 34.0
+     - 48.2
+   * - Comparator noise at X (uV rms)
+     - 17.3
+     - 16.6
+     - 24.8
+     - 19.9
+   * - Settling time constant after power-down release (ns)
+     - 241
+     - 203
+     - 225
+     - 284
+
+The offset is mostly the untrimmed lead-in of the ramp less the preamp's delay, plus the comparator and sampling offset. The gain error follows the resistor and MIM corner, since the LSB is VREF/(R Cint) times one count. The histogram DNL is set by the model's noise and the count of about 66 hits a code, and the SFDR by the noise floor, since no harmonic rises above it. The worst INL, at fs_hot_highrc, lies in the lowest codes, where the decision still sees the last of the dip at the ramp start.
+
+.. figure:: model_linearity.png
+
+   INL and DNL of the model with its noise off, from the transition search, at the four corners. Written by ``doc/plots.py`` from the last sign-off run.
+
+.. figure:: model_spectrum.png
+
+   Spectrum of the coherent sine at tt with the model's noise on, and the histogram DNL at tt. Written by ``doc/plots.py`` from the last sign-off run.
+
+Agreement with the transistors
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The agreement bench runs the transistor macro (with the extracted integrator) on the macro bench's three inputs after a full frame of the first, makes the model's parameters at the same corner and converts the same inputs with the model's noise off:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Codes of 16.0, 31.539 and 47.078 mV
+     - tt
+     - ss_cold
+     - ff_hot
+     - fs_hot_highrc
+   * - Transistor macro
+     - 18, 52, 86
+     - 7, 32, 57
+     - 10, 37, 65
+     - 32, 78, 123
+   * - Model
+     - 19, 53, 86
+     - 8, 33, 57
+     - 11, 38, 66
+     - 33, 78, 124
+   * - Largest difference (LSB, at most 1)
+     - 1
+     - 1
+     - 1
+     - 1
+
+The model reads at most one code above the transistors, in the same direction at every corner. An agreement bench run takes about 5.5 minutes, against 9 for the macro bench, whose overrange frame keeps the latch clocked through all 1024 counts.
+
+Mismatch
+~~~~~~~~
+
+``make mismatch-figures`` runs the model bench's block runs in five fixed-seed mismatch samples at tt, outside CI. Every sample draws its own device values, and a block run's draws are not those of the macro bench's sample of the same number, because the decks hold different devices.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at tt
+     - No mismatch
+     - Five samples
+     - Sigma
+   * - Comparator and sampling offset, referred to the input (mV)
+     - -0.85
+     - -2.73 to +0.09
+     - 1.34
+   * - Cr/Cs, which sets the gain through the charge on X
+     - 1.0000
+     - 0.9997 to 1.0002
+     - 0.0002
+   * - Ramp slope (V/us)
+     - 0.0922
+     - 0.0919 to 0.0922
+     - 0.0001
+
+The offset spans 2.8 mV, about 6 LSB, which is of the order of the spread of the lowest code in the macro bench's samples (14 to 22 against 18). Cr/Cs moves the gain by at most 0.03%, because Cs and Cr are each four MIM units of 2 pF.
 
 OTA
 ---
@@ -334,10 +709,10 @@ The figures below come from ``signoff run signoff/kloslope_integrator.toml`` on 
      - ff_hot
      - fs_hot_highrc
    * - Ramp deviation from its best-fit line (mV, at most 0.35)
-     - 0.020
-     - 0.032
-     - 0.013
-     - 0.032
+     - 0.008
+     - 0.031
+     - 0.009
+     - 0.008
 
 The wiring adds about 210 fF to each folding node and 590 fF to the tail. It lowers the ramp step by about 4% against the schematic (0.461 against 0.482 mV per count at tt), because the wiring between the inverting node and RAMP adds about 450 fF to Cint, and it took phase margin from the reset loop, which the 2.5 pF load on OUT gives back (R35 in the design review).
 
@@ -396,12 +771,12 @@ The crossings are the corners that the specification's ranges also allow beyond 
      - sf_cold
      - fs_hot_highvdd_highrc
    * - Ramp deviation, mV (0.35)
-     - 0.005
-     - 0.051
-     - 0.010
+     - 0.001
+     - 0.004
+     - 0.007
      - 0.031
      - 0.005
-     - 0.037
+     - 0.010
    * - Ramp step, mV per count
      - 0.377
      - 0.345
@@ -410,12 +785,12 @@ The crossings are the corners that the specification's ranges also allow beyond 
      - 0.475
      - 0.342
    * - Ramp start shift, mV (0.1)
-     - 0.028
+     - 0.027
+     - 0.030
+     - 0.053
+     - 0.041
      - 0.036
-     - 0.060
-     - 0.045
-     - 0.037
-     - 0.033
+     - 0.023
    * - Phase margin in reset, deg (60)
      - 73.1
      - 74.2
@@ -466,33 +841,56 @@ The crossings are the corners that the specification's ranges also allow beyond 
      - 2.36
      - 2.24
    * - Code step error, LSB (2)
-     - 0.42
-     - 0.15
+     - 0.79
+     - 0.93
      - 0.59
      - not run
      - not run
      - not run
    * - Codes of the three inputs
-     - 28, 69, 110
-     - 32, 77, 122
-     - 14, 42, 69
+     - 27, 69, 110
+     - 31, 77, 122
+     - 11, 38, 66
      - not run
      - not run
      - not run
 
 The power-down current is the same with the reference current on. The crossing runs are in ``build/signoff/crossings``.
 
-Conversion
+
+Power-down and wake-up
+----------------------
+
+PD pulls every bias gate line of the analog blocks to its off rail at once, and puts the controller into its held state on the third clock edge after it rises. After PD falls, the controller waits 400 cycles with SAMPLE, TRACK, RAMP_RST and BOOST high before frame 0, so that the bias lines, VB, X and Y settle. READY rises when the wait ends. The wake-up bench puts PD high for 3 us from the top of a ramp and compares the first code after the wait with the code of the frame before power-down: they are equal at every corner (67, 43, 49 and 98 at tt, ss_cold, ff_hot and fs_hot_highrc). The model's settling after release has a time constant of 200 to 285 ns, so after the 2 us wait it is below 0.01 LSB.
+
+The power-down current is taken from a transient, 3 to 4 us after PD rises, and it is still falling there, from 2.64 uA 2 to 3 us after PD at ff_hot. Leakage sets it, so it rises with temperature.
+
+Controller
 ----------
 
-The input is sampled when SAMPLE falls at cycle 32 of the frame. Count k is cycle 80 + k, and the code is the first count at which the latched comparator output is high. The ramp starts 16 counts before count 0, so CODE is about VIN divided by the ramp step, less 16, plus the offset of the comparator and the reset. An input above the ramp span gives CODE 1023 with OVR. The ramp span in 1024 counts follows the resistor and MIM corners (see R11 in the design review), from about 0.35 V with the high resistor and MIM to 0.65 V at ss_cold with the low ones.
+``rtl/kloslope_ctrl.sv`` holds the frame sequencer, the 10-bit count, the code latch, the wake-up counter and the gate of the latch clock, a latch on the low phase of CLK followed by an AND gate, so that the latch clock gives whole CLK pulses and none after the decision.
 
-BOOST is high from the end of the ramp to cycle 50. It raises the OTA's tail and folding currents and closes a switch of about 1.5 kOhm from RAMP to VREF, so that the ramp resets from its top within the frame even after an overrange frame, and RAMP is held while plate A is grounded at cycle 34. From cycle 50 the OTA's reset loop alone sets the level from which the ramp starts at cycle 64.
+The controller bench (``tests/logic/kloslope_logic_tb.sv``) runs the model in Icarus with an ideal analog set typed into ``tests/cases/model_ideal.params``, in which every code is known. It checks conversions at known inputs, an input above the span (OVR with CODE 1023), an input below zero (CODE 0), PD during a frame with READY exactly 400 cycles after the synchronised release and the first code after it, RST_N during a frame, exactly one VALID a frame, READY, and whole latch clock pulses with none after the decision. All 10 cases pass. The reset test drives every input unknown, asserts RST_N and finds every output at 0 or 1.
 
-Power-down
-----------
+``flow/run_flow.sh`` takes the controller through the kit's stock OpenROAD flow on sky130hd with CORNERS = slow fast (ss at 1.60 V and -40 C, ff at 1.95 V and -40 C, since the library has no view at 1.71 V, 1.89 V or 125 C), a 5% derate early and late, CLK at 200 MHz and the latch clock as a generated clock. The trip input is constrained 1.5 ns after the latch clock edge.
 
-PD pulls every bias gate line of the analog blocks to its off rail at once, and puts the controller into its held state on the third clock edge after it rises. After PD falls, the controller waits 400 cycles with SAMPLE, TRACK and RAMP_RST high before frame 0, so that the bias lines, VB, X and Y settle. READY rises when the wait ends.
+.. list-table::
+   :header-rows: 1
+
+   * - Flow figure
+     - Value
+   * - Cells, with fill and taps
+     - 313, of which 45 sequential
+   * - Cell area
+     - 2,734 um2
+   * - Die
+     - 90 um by 90 um
+   * - Route violations
+     - 0
+   * - Worst setup slack, slow and fast (ns)
+     - 0.119, 1.742
+   * - Worst hold slack, slow and fast (ns)
+     - 0.428, 0.150
 
 What was simulated and what was not
 -----------------------------------
@@ -501,16 +899,18 @@ What was simulated and what was not
    :header-rows: 1
 
    * - Simulated
-     - Not simulated yet
-   * - The whole macro on transistors with the controller in d_cosim under Icarus, at the four corners, and five mismatch samples at tt, with the extracted integrator
-     - The real-number model, and with it INL, DNL, SFDR and the model's agreement with the transistors
-   * - Ramp linearity, stability and noise with the extracted integrator and its real load, at the four corners
-     - The controller's bench around the model, its Icarus reset test and its OpenROAD flow
-   * - The integrator alone in its own configuration: DRC, LVS and the ramp on its extracted netlist at the four corners
-     - Layout of any block other than the integrator: the bias, track-and-hold and comparator are schematics with wire-load estimates
-   * - The OTA's noise factor and the margins of the OTA and preamp on the schematic at the four corners
+     - Not simulated
+   * - The whole macro on transistors with the controller in d_cosim under Icarus and the extracted integrator, at the four corners and in five mismatch samples at tt: code steps, the model agreement, wake-up, power-down current and active power
+     - Layout of any block but the integrator. The bias generator, track-and-hold and comparator are schematics with wire-load estimates.
+   * - Ramp linearity, ramp start shift, stability and noise with the extracted integrator and its real load, at the four corners
      - Resistance of the integrator's wiring, since the extraction is capacitance only
-   * - The controller's own testbench and its synthesis to sky130_fd_sc_hd at tt
-     - Noise in a transient, since ngspice devices are silent there
-   * - The crossings above, once, outside CI
-     -
+   * - The integrator alone in its own configuration: DRC, LVS and the ramp on its extracted netlist at the four corners
+     - Noise in a transient, since ngspice devices are silent there. Every noise figure is a .noise estimate.
+   * - INL, DNL, histogram DNL and SFDR on the real-number model at the four corners, with every parameter from block runs at the same corner
+     - The model's INL and DNL in mismatch. The mismatch spread of its offset and gain is given below from the block runs alone.
+   * - The controller bench and reset test in Icarus around the model, and the controller through the stock OpenROAD flow at its slow and fast corners
+     - The routed controller's netlist in the transistor benches, which run the RTL in d_cosim with its outputs through kit buffers
+   * - The OTA's noise factor and the margins of the OTA and preamp on the schematic at the four corners, in every CI run
+     - A periodic noise analysis of the clocked comparator
+   * - The crossings below and the mismatch spread of the model's parameters, once, outside CI
+     - A first code after an overrange frame free of the preamp's memory (R37), which would need an equalizing switch on the preamp outputs

@@ -10,7 +10,7 @@ Mirror could not source the boosted sinks
    The first OTA had 10 um PMOS loads sized for 4 uA. With BOOST doubling the folding sinks, the mirror node fell to 0.13 V, the loads went into triode, and RAMP recovered from plate A's step at about 10 uA instead of 40 uA. The loads were widened, so that the mirror can carry the boosted current.
 
 Plate A's step reached the ramp start
-   Grounding plate A two cycles before RAMP_RST fell left RAMP 10 mV off its level at VIN = 0.3 V, and the ramp started from there. The frame now grounds plate A at cycle 34 with BOOST on and releases the reset at 64. In the ramp bench the ramp at count 0 moves by 0.04 to 0.06 mV between a frame with no input and one after a 0.65 V step.
+   Grounding plate A two cycles before RAMP_RST fell left RAMP 10 mV off its level at VIN = 0.3 V, and the ramp started from there. The frame then grounded plate A at cycle 34 with BOOST on and released the reset at 64. In the ramp bench the ramp at count 0 moved by 0.04 to 0.06 mV between a frame with no input and one after a 0.65 V step. The present frame keeps the 16 cycles from plate A to BOOST falling (see the ramp start entries below).
 
 Reset from the top too slow with X held
    With SAMPLE high from cycle 1104, RAMP drives Cr into a held X, 8.5 pF in all. The reset had not settled by the sampling edge, and RAMP at that edge moved by 1 to 4 mV with the input. BOOST now also adds tail current (80 uA in the final cut), which raises the pair gm and so the speed of the linear settling.
@@ -85,7 +85,7 @@ Time reversal in the Icarus bridge
    When ngspice rejects a time step after d_cosim has advanced Icarus, the bridge prints "Error: time reversal", and sign-off voids the run. It happened at the PD edge of the power-down bench with trapezoidal integration, and in the macro bench when trtol was raised to 7 to save time. Every bench now runs with Gear integration and the default trtol.
 
 Quantization in the code steps
-   A step between two codes carries up to 1 LSB of quantization against a prediction that is not a whole number, so the tt row, at 1 LSB, could fail with no real error. With a predicted step of 48.0016 counts a step of 47 read 1.0016 LSB. The three inputs are now 13.1, 28.639 and 44.178 mV, so each predicted step at tt is 32.24 counts, and quantization alone gives at most 0.76 LSB. The highest input stays below code 128 at the high resistor corner.
+   A step between two codes carries up to 1 LSB of quantization against a prediction that is not a whole number, so the tt row, at 1 LSB, could fail with no real error. With a predicted step of 48.0016 counts a step of 47 read 1.0016 LSB. The three inputs became 13.1, 28.639 and 44.178 mV, so each predicted step at tt was 32.24 counts, and quantization alone gave at most 0.76 LSB. With the present frame they are 16.0, 31.539 and 47.078 mV, since the longer lead-in lowers every code by 8.
 
 Source impedance moved one code
    With a 2 kOhm source in place of 500 Ohm, the second input read 64 in place of 65 at tt. Sb's charge at the sampling edge depends on how fast plate A and X settle, and from 500 Ohm to 2 kOhm the sampled level of X moved by 0.103, 0.135 and 0.107 mV at inputs of 10, 30 and 60 mV, nearly a common offset that carried one code across its edge. The input placement above keeps such a shift from passing the limit. The macro bench takes the source resistance as the parameter rsrc.
@@ -96,11 +96,35 @@ Jittered clock in the Icarus bridge
 Power-down pull left out, not seen with IREF off
    With the reference current off, every bias line is held at its off level by its own diode, so leaving out any one power-down pull moved the current at ff_hot from 0.97 uA to at most 1.43 uA. A row with the reference current still on was added. There, leaving out the pull on the reference line gives 26.9 uA at ff_hot, and the design gives 0.97 uA.
 
+Ramp start seen through the preamp delay
+   The first model bench runs gave an INL of 2.82 LSB at fs_hot_highrc and 0.91 LSB at tt, all in codes 1 to 10. The preamp delays the decision by eight to ten counts, so with 16 counts of lead-in count 0 was decided on X only six to eight cycles after the reset switch opened, while RAMP was still recovering from the switch's release. A slower RAMP_RST edge (up to 20 ns) only spread the dip. The frame now starts the ramp at cycle 56, 24 counts ahead of count 0, and moves sampling, plate A and BOOST two cycles earlier (design review, R36).
+
+Frames tried for the longer lead-in
+   Sampling at 32 with BOOST falling at 44 gave an INL of 0.04 LSB, but the ramp after a full input step started 0.22 mV higher at tt and 0.71 mV higher at fs_hot_highrc, and the model, which takes its ramp from such a frame, read 2 to 4 codes above the transistor macro. Plate A's step needs BOOST for 16 cycles. Sampling at 26 kept that, but at fs_hot_highrc the first code after an overrange frame read 24 against 31, with RAMP still 1.2 mV low at the sampling edge. Sampling at 28 still read 27 against 30, with RAMP 0.4 mV low and X 0.39 mV above Y, because the preamp was still slewing out of its negative saturation (R37). Sampling at 30 reads 31. In ramp bench runs at the four corners, 14 cycles of BOOST after plate A or 6 cycles from BOOST to the ramp start left up to 0.19 mV of start shift at fs_hot_highrc.
+
+Model
+-----
+
+Sampled ramp level read inside the sampling kick
+   The SAMPLE edge kicks RAMP through Sb and Cr by up to 15 mV within a nanosecond. The first model bench read the ramp level 1 ns after the edge and placed every code 20 to 34 counts below those of the transistor macro. The level is now read 0.2 ns before the edge.
+
+Charge on X taken away from VB
+   The next model bench took Cs/Ctotal and Cr/Ctotal from X - Y after sampling and during the ramp, with X up to 0.3 V from VB. There the capacitance on X is not linear: in the track-and-hold run at tt, X - Y after sampling gave Cs/Ctotal of 0.460 for inputs below 17 mV, 0.458 from 17 to 48 mV and 0.454 above, and the model read up to 2 codes above the transistor macro. The comparator decides with X back at VB, where that capacitance does not enter. The model bench now takes Cs/Cr and the offset from the ramp swing at which X - Y returns to zero, in a run of four frames that sample 30, 150 and 300 mV, and Cr/Ctotal from X - Y within 20 mV of that point. It prints how far the three swings lie off their line.
+
+Icarus too slow for the histogram
+   The model runs about 20 conversions a second in Icarus and about 1,850 in Verilator, and the bench needs some 80,000 a corner. The bench runs the harness built by Verilator, and the controller bench and the reset test run the model in Icarus, so the model compiles without warnings in both.
+
+Icarus 13 and Verilator traps in the model
+   In Icarus 13 a case statement on strings was miscompiled, a method call on an array element and a waiting task with an element of a dynamic array as its output crashed vvp, and the string "\\r" was read as the letter r. Verilator's $sscanf returns -1 where Icarus returns the count of conversions. The model splits and checks the tokens of its parameter file itself. Before reset Icarus sees latch_clk pass through x, which drew extra noise samples, so the model ignores those edges and both simulators draw the same sequence.
+
 Benches
 -------
 
 Whole-macro runs too slow with the extracted integrator
    The extracted integrator has about 220 device instances against 71 in its schematic, because every finger and dummy is a device. With the macro bench also simulating a copy of the integrator for the slope, one macro run took over 20 minutes, and all of CI would have needed about 400 CPU-minutes. The macro bench now fits the slope to the macro's own ramp in frame 2, stops after the third decision, and the transient benches use KLU (13% faster in a ramp bench run). A macro run now takes about 8.5 minutes, and a clean-clone CI run 132 CPU-minutes.
+
+Active power over frame 0
+   The power bench ran two frames and measured the second, and at 11 minutes it was the longest run of CI. Frame 0 opens from the held state, which is the state at the end of every frame, so the bench now measures frame 0 and stops a frame earlier. It gives 1.166 mW at tt, as the second frame did.
 
 Measures with param in batch mode
    In a deck run with ``-b`` and a control section, ``.meas ... param=`` printed its value once and then failed with "insertnumber: fails". The margins of the ramp bench are computed with ``meas`` and ``let`` inside the control section.
@@ -119,3 +143,16 @@ Gate latch mapped badly
 
 ngspice waits for ever on a missing image
    ngspice lowers the case of the path in sim_args, and when ivlng cannot open its image ngspice hangs. The image path stays lower case, and the controller test runs ngspice under a timeout.
+
+Flow slack at each corner
+   With CORNERS = slow fast the flow's final report and metrics give only the worst slack over both corners. A hook run in the final report's session writes the worst path of every group at each corner, and the figures are read from it and checked against the flow's own worst slack.
+
+No Liberty at the supply and temperature edges
+   sky130_fd_sc_hd has no Liberty at 1.71 V, 1.89 V or 125 C. The flow times at ss, 1.60 V, -40 C (slower here than ss at 1.60 V and 100 C) and at ff, 1.95 V, -40 C, both just outside the supply range.
+
+Ripple counter from the adder map
+   The platform's adder map built the frame counter as a ripple chain of half adders, which missed setup by 0.9 ns at ss, 1.60 V, 100 C. ABC now maps the adders.
+
+Hold on trip at the slow corner
+   With both corners in one session the flow takes the fast corner's latch_clk delay for hold at the slow one. With trip at 2.0 ns after the edge the slow corner read -0.13 ns of hold slack (+0.64 ns with one corner loaded). The SDC gives trip 1.5 ns after latch_clk, as the latch does, and the flow adds two hold buffers on trip.
+

@@ -202,3 +202,14 @@ After the first transistor cut the whole landing was read again (netlists, bench
      - major
      - Two MIM units (2.5 pF in all) load OUT. The reset loop that sets the ramp start is the one after BOOST falls, since the assist switch holds RAMP while BOOST is high. Twice that load slowed the recovery from plate A's step past the ramp start (1.07 mV against 0.1 at ss_cold).
      - stability_reset on the extracted integrator
+   * - R36
+     - Through the preamp's delay of 41 to 48 ns the latch decides at count k on X as it was eight to ten counts earlier. With 16 counts of lead-in, count 0 therefore saw the ramp only six to eight cycles after RAMP_RST fell. There the release of the reset switch still pulls RAMP down by up to 12 LSB, which recovers with a time constant of about three cycles. On the extracted integrator the model bench gave an INL of 2.82 LSB and a DNL of 0.78 LSB at fs_hot_highrc, and 0.91 LSB at tt, all in codes 1 to 10. The macro bench did not show this, because its inputs lie above code 8.
+     - serious
+     - The ramp now starts at cycle 56, 24 counts ahead of count 0, and sampling, plate A and BOOST move two cycles earlier: SAMPLE falls at 30, TRACK at 31, HOLD_GND rises at 32 and BOOST falls at 48. In the ramp bench the start is then within 0.22 LSB of the ramp's line at cycle 70 at fs_hot_highrc and within 0.1 LSB at the other corners. Three limits set the frame. BOOST must stay on 16 cycles after plate A is grounded: with 14 the ramp after a full input step started 0.09 mV higher at fs_hot_highrc, with 10 up to 0.71 mV, against 0.1 mV for the row. The ramp must start at least 8 cycles after BOOST falls: with 6 that shift was 0.19 mV. The first code after an overrange frame needs the sampling edge at cycle 30 or later at fs_hot_highrc (R37). Codes fall by 8, so the macro bench's inputs moved up by 2.9 mV, which keeps the lowest code above 0 at ss_cold.
+     - inl and dnl at every corner, ramp_start_shift, code_steps
+   * - R37
+     - After an overrange frame the preamp recovers from its negative saturation slowly at fs_hot_highrc, and its output still slews at the sampling edge. Through the input pair's gate-drain capacitance and the on-resistance of Sb this leaves X 0.39 mV above Y when SAMPLE falls. With sampling at cycle 28 the first code after the overrange frame read 27 where the same input read 30 after an in-range frame, and code_steps was 3.17 LSB.
+     - major
+     - Sampling moved back to cycle 30, where the first code reads 31 against about 32 and code_steps is 1.58 LSB at fs_hot_highrc. The rest is a memory of one frame that is recorded in the datasheet. An equalizing switch across the preamp outputs while SAMPLE is high would remove it, and has not been built.
+     - code_steps (its first measured frame follows an overrange frame)
+

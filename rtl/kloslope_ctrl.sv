@@ -22,11 +22,11 @@ module kloslope_ctrl (
     // Frame events, in clk cycles from frame start
     localparam cycle_t FRAME_CYCLES      = 1111;
     localparam cycle_t CYCLE_TRACK_ON    = 1105;
-    localparam cycle_t CYCLE_SAMPLE_OFF  = 32;
-    localparam cycle_t CYCLE_TRACK_OFF   = 33;
-    localparam cycle_t CYCLE_HOLD_ON     = 34;
-    localparam cycle_t CYCLE_BOOST_OFF   = 50;
-    localparam cycle_t CYCLE_RAMP_START  = 64;
+    localparam cycle_t CYCLE_SAMPLE_OFF  = 30;
+    localparam cycle_t CYCLE_TRACK_OFF   = 31;
+    localparam cycle_t CYCLE_HOLD_ON     = 32;
+    localparam cycle_t CYCLE_BOOST_OFF   = 48;
+    localparam cycle_t CYCLE_RAMP_START  = 56;
     localparam cycle_t CYCLE_LATCH_ON    = 76;
     localparam cycle_t CYCLE_COUNT_START = 80;
     localparam cycle_t CYCLE_RAMP_END    = 1104;

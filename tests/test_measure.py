@@ -39,9 +39,13 @@ class Result:
             self.figures[name] = float(value)
 
 
-def run(*args):
-    return Result(subprocess.run([sys.executable, str(SCRIPT), *map(str, args)],
+def run_script(script, *args):
+    return Result(subprocess.run([sys.executable, str(script), *map(str, args)],
                                  capture_output=True, text=True, timeout=60))
+
+
+def run(*args):
+    return run_script(SCRIPT, *args)
 
 
 def assert_fails(result, reason):

@@ -5,11 +5,11 @@ module kloslope_ctrl_tb;
 
     // Frame table
     localparam int FRAME_CYCLES = 1111;
-    localparam int SAMPLE_OFF   = 32;
-    localparam int TRACK_OFF    = 33;
-    localparam int HOLD_ON      = 34;
-    localparam int BOOST_OFF    = 50;
-    localparam int RAMP_START   = 64;
+    localparam int SAMPLE_OFF   = 30;
+    localparam int TRACK_OFF    = 31;
+    localparam int HOLD_ON      = 32;
+    localparam int BOOST_OFF    = 48;
+    localparam int RAMP_START   = 56;
     localparam int LATCH_ON     = 76;
     localparam int COUNT_START  = 80;
     localparam int RAMP_END     = 1104;

@@ -27,41 +27,50 @@ A Miller integrator makes a ramp that starts at VREF. The input is sampled as ch
 
 ## Results
 
-The integrator is drawn in Magic and extracted, and every bench of `signoff run signoff/kloslope.toml` simulates that extracted netlist, with the other analog blocks as their schematics. The figures below come from that run and from `signoff run signoff/kloslope_integrator.toml` on this revision, at the four corners tt, ss_cold, ff_hot and fs_hot_highrc. The worst corner is named, and the datasheet gives every corner. The integrator's configuration ends in `SIGNOFF PASS`. Rows of the model, the controller bench, the reset test and the flow are not built yet and stand in `signoff/pending`, so the macro's run ends in `SIGNOFF OPEN`, not `SIGNOFF PASS`.
+Both sign-off configurations end in `SIGNOFF PASS` on this revision: `signoff run signoff/kloslope_integrator.toml` judges the drawn integrator alone, and `signoff run signoff/kloslope.toml` judges every row of the specification. Every transistor bench simulates the extracted integrator, with the other analog blocks as their schematics. INL, DNL and SFDR come from the real-number model in `model/`, whose parameters the model bench simulates at each corner. The worst of the four corners tt, ss_cold, ff_hot and fs_hot_highrc is named, and the datasheet gives every corner.
 
 | Row | Limit | Worst figure | At | Source |
 |---|---|---|---|---|
-| ramp_linearity | at most 0.35 mV | 0.032 mV | ss_cold | extracted integrator, both configurations |
+| ramp_linearity | at most 0.35 mV | 0.031 mV | ss_cold | extracted integrator, both configurations |
 | stability_reset | at least 60 deg | 69.6 deg | ss_cold | extracted integrator |
 | stability_ramp | at least 60 deg | 72.4 deg | ss_cold | extracted integrator |
+| inl | at most 1 LSB | 0.148 LSB | fs_hot_highrc | model |
+| dnl | at most 0.5 LSB | 0.060 LSB | fs_hot_highrc | model |
+| sfdr (stretch) | at least 66 dB | 81.2 dB, met | fs_hot_highrc | model |
+| model_agreement | at most 1 LSB | 1 LSB | every corner | model and whole macro |
 | noise | at most 200 uV rms | 110.0 uV rms | ss_cold at 125 C | extracted integrator, other blocks schematic, .noise estimate |
 | noise_stretch (stretch) | at most 120 uV rms | 110.0 uV rms, met | ss_cold at 125 C | as noise |
-| code_steps | at most 2 LSB | 1.17 LSB | fs_hot_highrc | whole macro, extracted integrator |
-| code_steps_typical | at most 1 LSB | 0.71 LSB | tt | whole macro, extracted integrator |
-| code_steps_mismatch | at most 2 LSB | 0.69 LSB | tt, sample 5 of 5 | whole macro, extracted integrator |
-| wakeup | at most 2 LSB | 0 LSB | every corner | whole macro, extracted integrator |
-| powerdown_current | at most 5 uA | 2.11 uA | ff_hot | whole macro, extracted integrator |
-| active_power | at most 1.3 mW | 1.17 mW | tt | whole macro, extracted integrator |
-| ramp_start_shift (own row) | at most 0.1 mV | 0.059 mV | ff_hot | extracted integrator |
-| powerdown_current_iref_on (own row) | at most 5 uA | 2.11 uA | ff_hot | whole macro, extracted integrator |
+| code_steps | at most 2 LSB | 1.58 LSB | fs_hot_highrc | whole macro |
+| code_steps_typical | at most 1 LSB | 0.57 LSB | tt | whole macro |
+| code_steps_mismatch | at most 2 LSB | 0.69 LSB | tt, sample 5 of 5 | whole macro |
+| wakeup | at most 2 LSB | 0 LSB | every corner | whole macro |
+| powerdown_current | at most 5 uA | 2.11 uA | ff_hot | whole macro |
+| active_power | at most 1.3 mW | 1.17 mW | tt | whole macro |
+| logic_bench | no failure | 0 failures | | model and controller RTL in Icarus |
+| logic_reset | no unknown output | 0 | | controller RTL in Icarus |
+| flow_violations | none | 0 | | stock OpenROAD flow, sky130hd |
+| flow_setup_slow, flow_setup_fast | at least 0 ns | 0.119 ns, 1.742 ns | | routed controller, 5% derate |
+| flow_hold_slow, flow_hold_fast | at least 0 ns | 0.428 ns, 0.150 ns | | routed controller, 5% derate |
+| ramp_start_shift (own row) | at most 0.1 mV | 0.056 mV | ff_hot | extracted integrator |
+| powerdown_current_iref_on (own row) | at most 5 uA | 2.11 uA | ff_hot | whole macro |
 | DRC, LVS (integrator) | no violation, match | no violation, 71 devices match | | layout |
-| inl, dnl, sfdr, model_agreement | | not built | | model |
-| logic_bench, logic_reset, flow rows | | not built | | controller |
 
-`make design-figures` runs the OTA and preamp benches that need the schematic, because their device probes do not survive extraction, and judges four rows of the project's own: the OTA's noise factor at 125 C (at most 3: 2.50 while ramping and 2.33 in reset, worst at ss_cold) and the least margin beyond vdsat of the OTA (62.0 mV, ff_hot) and of the preamp (136.5 mV, ss_cold), each at least 50 mV. `make crossings` runs the benches once, outside CI, at six corners that the specification's ranges also allow, and the datasheet records every figure.
+Four planted faults are caught: an OTA cascode bias device drawn too weak (INL up to 1.71 LSB on the model), a wake-up count of 40 (10 failed checks of the controller bench), a missing power-down pull (26.6 to 28.1 uA with the reference current on) and the OTA pair's well on VDDA (LVS). `signoff/pending` is empty.
+
+`make design-figures` runs the OTA and preamp benches that need the schematic, because their device probes do not survive extraction, and judges four rows of the project's own: the OTA's noise factor at 125 C (at most 3: 2.50 while ramping and 2.33 in reset, worst at ss_cold) and the least margin beyond vdsat of the OTA (62.0 mV, ff_hot) and of the preamp (136.5 mV, ss_cold), each at least 50 mV. `make crossings` runs the benches once, outside CI, at six corners that the specification's ranges also allow, and `make mismatch-figures` runs the model's block runs in five mismatch samples. The datasheet records their figures.
 
 The two rows marked as own are the project's additions to the locked rows. One keeps the ramp start clear of the step from grounding plate A after sampling, the other keeps the power-down current low when the reference current stays on.
 
 ## Getting started
 
-You need the kit under `$PDK_ROOT/sky130A`, ngspice 45 with its Icarus Verilog bridge (d_cosim with `ivlng`), Icarus Verilog, Yosys, Magic and Netgen for the integrator layout, Python 3 with NumPy, and `signoff`, the project's sign-off tool. `signoff` judges every row of the specification, and only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is on the list in `signoff/pending`.
+You need the kit under `$PDK_ROOT/sky130A`, ngspice 45 with its Icarus Verilog bridge (d_cosim with `ivlng`), Icarus Verilog, Verilator 5 for the model's harness, Yosys, Magic and Netgen for the integrator layout, the stock OpenROAD flow under `$FLOW_HOME` with OpenROAD and KLayout, Python 3 with NumPy, and `signoff`, the project's sign-off tool. `signoff` judges every row of the specification, and only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is on the list in `signoff/pending`.
 
 Two commands do all the set-up and work on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make` | builds the controller for ngspice, draws the integrator, and converts three DC inputs on the transistor macro at tt, printing the codes |
-| `make test` | runs the unit tests, the controller tests, the schematic-only design figures and both sign-off configurations, then prints `signoff/pending` (this is what `.ci/run` calls) |
+| `make` | builds the controller for ngspice and the model's harness, draws the integrator, and converts three DC inputs on the transistor macro at tt, printing the codes |
+| `make test` | runs the unit tests, the controller tests, the schematic-only design figures and both sign-off configurations, which include the model bench, the controller bench and the flow, then prints `signoff/pending` (this is what `.ci/run` calls) |
 
 `.ci/run` installs what the tests use (pytest) and then calls `make test`.
 
@@ -75,11 +84,11 @@ A frame is 1111 cycles of CLK (5.555 us, 180.02 kS/s). Every analog control line
 |---|---|
 | 1104 | RAMP_RST, BOOST and SAMPLE rise, HOLD_GND falls, OVR with CODE 1023 is given if no TRIP came. BOOST raises the OTA currents and closes a switch that pulls RAMP toward VREF |
 | 1105 | TRACK rises: plate A follows VIN while X and Y are held at VB and the ramp resets |
-| 32 | SAMPLE falls: the sampling instant |
-| 33 | TRACK falls |
-| 34 | HOLD_GND rises: plate A to VSS, with BOOST still on so that RAMP is held through the step |
-| 50 | BOOST falls, and the OTA's reset loop alone sets the ramp start |
-| 64 | RAMP_RST falls: the ramp starts, 16 counts before count 0 |
+| 30 | SAMPLE falls: the sampling instant |
+| 31 | TRACK falls |
+| 32 | HOLD_GND rises: plate A to VSS, with BOOST still on so that RAMP is held through the step |
+| 48 | BOOST falls, and the OTA's reset loop alone sets the ramp start |
+| 56 | RAMP_RST falls: the ramp starts, 24 counts before count 0, so that the preamp's delay of eight to ten counts never reaches back to the ramp's first cycles |
 | 76 | latch clock enabled |
 | 80 to 1103 | count 0 to 1023. TRIP is sampled as a level on each CLK edge, and the first count with TRIP high is latched into CODE with a one-cycle VALID. The latch clock stops once the decision is in. |
 
@@ -107,7 +116,9 @@ While RST_N is low, while PD is high and for 400 cycles (2 us) after PD falls, t
 | `cells/` | one SPICE subcircuit a file: bias, OTA, integrator, track-and-hold, preamp, latch, comparator, analog top and the macro |
 | `layout/` | the Magic Tcl script that draws the OTA and the integrator (`make layout` writes them to `build/layout`) |
 | `rtl/`, `sim/` | the controller and its d_cosim wrapper |
-| `benches/` | ngspice benches, `measure.py`, which turns their data files into figures, and the configurations for the crossings and the schematic-only design figures |
+| `model/` | the real-number model of the macro and the harness that the model bench runs |
+| `flow/` | the controller's configuration, constraints and script for the stock OpenROAD flow |
+| `benches/` | ngspice benches, `measure.py`, which turns their data files into figures, the model bench (`model_bench.py` and its block decks) with `linearity.py`, the controller bench script, and the configurations for the crossings, the mismatch figures and the schematic-only design figures |
 | `signoff/` | the two sign-off configurations (the macro, and the drawn integrator alone), the locked limits and the pending list |
-| `tests/` | unit tests of the measurements, the loop-gain formula and the controller |
+| `tests/` | unit tests of the measurements, the loop-gain formula, the model bench and the flow figures, the controller's testbenches and the planted faults |
 | `doc/` | datasheet, design review and design notes |
