@@ -550,7 +550,7 @@ The agreement bench runs the transistor macro (with the extracted integrator) on
      - 1
      - 1
 
-The model reads at most one code above the transistors, in the same direction at every corner. An agreement bench run takes about 5.5 minutes, against 9 for the macro bench, whose overrange frame keeps the latch clocked through all 1024 counts.
+The model reads at most one code above the transistors, in the same direction at every corner. An agreement bench run takes about 5 minutes, against 8.5 for the macro bench, whose overrange frame keeps the latch clocked through all 1024 counts.
 
 Mismatch
 ~~~~~~~~

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of kloslope was reviewed before any circuit was drawn, by reading the specification, the plan and the kit's model files and by hand calculation. A second reading of the plan raised one more case. The table keeps every finding with its failing case, the fix and the test or run that now covers it. Findings R1 to R12 were fixed in the plan before design work began. The later ones were found or confirmed in simulation during the first transistor cut, and the frame changed because of them (see the conversion frame in the datasheet).
+The plan of kloslope was reviewed before any circuit was drawn, by reading the specification, the plan and the kit's model files and by hand calculation. A second reading of the plan raised one more case. The table keeps every finding with its failing case, the fix and the test or run that now covers it. Findings R1 to R12 were fixed in the plan before design work began. The later ones were found or confirmed in simulation, in the transistor cut and with the model, and the frame changed because of them (see the conversion frame in the datasheet).
 
 .. list-table::
    :header-rows: 1

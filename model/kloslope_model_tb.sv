@@ -95,7 +95,7 @@ module kloslope_model_tb;
 
     // Convert in consecutive frames
     // vin for the next frame is set at the clk falling edge after valid, so
-    // well before the next sampling instant in cycle 32.
+    // well before the next sampling instant.
     task automatic convert(input real level, output int result);
         vin = level;
         @(posedge valid);
