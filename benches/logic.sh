@@ -21,7 +21,7 @@ command -v vvp >/dev/null || fail "vvp not found"
 build() {
     local top=$1 bench=$2
     echo "logic: building $top"
-    if ! iverilog -g2012 -Wall -Wno-timescale -s "$top" -o "$out/$top.vvp" $sources "$bench" \
+    if ! iverilog -g2012 -Wall -Wno-timescale -I tests -s "$top" -o "$out/$top.vvp" $sources "$bench" \
         >"$out/$top.build.log" 2>&1; then
         cat "$out/$top.build.log"
         fail "$top does not build"

@@ -2,6 +2,7 @@
 # kloslope model bench
 
 import argparse
+import functools
 import math
 import os
 import re
@@ -20,6 +21,7 @@ ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
 HARNESS = ROOT / "build" / "model" / "kloslope_model_tb"
 CTRL_IMAGE = ROOT / "build" / "ctrl" / "kloslope_ctrl.vvp"
+CTRL_IMAGE_IN_DECK = "$ROOT/build/ctrl/kloslope_ctrl.vvp"
 STDCELLS = ("sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__buf_4")
 
 # Leaf cells come from the sign-off netlist, never from the bench's own includes
@@ -45,7 +47,7 @@ SAMPLE_LEAD = 0.2e-9
 RESIDUE_START_POINTS = 32
 RESIDUE_POINTS = 128
 
-# Track-and-hold runs: input and RAMP step, chosen so X sits at three levels below VB
+# Track-and-hold runs: input and RAMP step, chosen so X sits near VB and at two levels below it
 TRACK_HOLD_RUNS = (("a", 0.0, -0.25), ("b", 0.4, 0.4), ("c", 0.5, 0.0))
 CHARGE = 1e-12
 
@@ -77,6 +79,7 @@ def environment(name):
 
 # Deck assembly
 
+@functools.lru_cache(maxsize=None)
 def stdcell_text():
     library = Path(environment("PDK_ROOT")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
     try:
@@ -92,13 +95,13 @@ def stdcell_text():
     return "\n".join(blocks) + "\n"
 
 
-def inline(path, run_dir, seen=()):
+def inline(path, seen=()):
     """Deck text with its includes resolved: leaf cells dropped, levels above copied in."""
     lines = []
     for line in path.read_text().splitlines():
         match = re.match(r"^\.include\s+(\S+)", line, re.I)
         if not match:
-            lines.append(line.replace("$ROOT/build/ctrl/kloslope_ctrl.vvp", "./cosim.vvp"))
+            lines.append(line.replace(CTRL_IMAGE_IN_DECK, "./cosim.vvp"))
             continue
         target = (path.parent / match.group(1)).resolve()
         if target.name in LEAF_FILES:
@@ -107,13 +110,13 @@ def inline(path, run_dir, seen=()):
             raise BenchError(f"{path} includes {target} twice")
         if not target.exists():
             raise BenchError(f"{path}: include {target} is missing")
-        lines.extend(inline(target, run_dir, seen + (target,)))
+        lines.extend(inline(target, seen + (target,)))
     return lines
 
 
 def write_deck(name, deck, params, run_dir):
     """The bench deck with the sign-off header, netlist and parameter overrides."""
-    body = inline(BENCHES / deck, run_dir)
+    body = inline(BENCHES / deck)
     if not body or not body[0].startswith("*"):
         raise BenchError(f"{deck} has no title line")
     overrides = dict(params)
@@ -136,9 +139,14 @@ def simulate(name, deck, params, run_dir):
     folder = run_dir / name
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "stdcells.spice").write_text(stdcell_text())
-    if CTRL_IMAGE.exists():
-        shutil.copyfile(CTRL_IMAGE, folder / "cosim.vvp")
     path = write_deck(name, deck, params, folder)
+
+    # Copy the controller image for a deck with the controller in d_cosim
+    # ngspice waits for ever when ivlng cannot open its image, so a missing one stops here.
+    if "./cosim.vvp" in path.read_text():
+        if not CTRL_IMAGE.exists():
+            raise BenchError(f"{CTRL_IMAGE} is missing; run make build")
+        shutil.copyfile(CTRL_IMAGE, folder / "cosim.vvp")
     note(f"{name}: ngspice {deck}")
     result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
     log = result.stdout + result.stderr
@@ -254,31 +262,22 @@ def frames_block(run_dir):
 
 
 def track_hold_block(run_dir):
-    runs = {}
+    runs = []
     for name, vin, step in TRACK_HOLD_RUNS:
         _, values = simulate(f"track_hold_{name}", "model_track_hold.sp",
                              {"vin_level": vin, "ramp_step": step}, run_dir)
-        runs[name] = {key: one(values, key, name) for key in (
-            "diff_hold", "diff_before", "diff_after", "ramp_before", "ramp_after",
-            "diff_leak2", "diff_charged", "leak_rate")}
-        runs[name]["vin"] = vin
+        runs.append({key: one(values, key, name) for key in ("diff_leak2", "diff_charged", "leak_rate")})
 
-    # Cr and Cs from the charge they move, Ctotal from a known charge
-    first, second, third = runs["a"], runs["b"], runs["c"]
-    ramp_ratios = [(run["diff_after"] - run["diff_before"]) / (run["ramp_after"] - run["ramp_before"])
-                   for run in (first, second)]
-    cr_ratio = float(np.mean(ramp_ratios))
-    cs_ratio = (first["diff_hold"] - third["diff_hold"]) / (third["vin"] - first["vin"])
+    # Ctotal from a known charge on X, less the leakage over the 200 ns between the readings
+    first = runs[0]
     charged = first["diff_charged"] - first["diff_leak2"] - first["leak_rate"] * 200e-9
-    if charged <= 0 or cr_ratio <= 0 or cs_ratio <= 0:
-        raise BenchError(f"track-hold: charge ratios out of sense (Cr/Ct {cr_ratio:.4g}, "
-                         f"Cs/Ct {cs_ratio:.4g}, charge step {charged:.4g} V)")
+    if charged <= 0:
+        raise BenchError(f"track-hold: a charge into X moved X - Y by {charged:.4g} V")
     ctotal = CHARGE / charged
 
     # Leakage of X against Y, at the three levels of X
-    leak = sorted((run["diff_leak2"], run["leak_rate"] * ctotal) for run in runs.values())
-    note(f"track-hold: Ctotal {ctotal * 1e12:.4f} pF, Cs/Ct {cs_ratio:.5f} and Cr/Ct {cr_ratio:.5f} "
-         f"with RAMP from a source, X - Y {first['diff_hold'] * 1e3:.4f} mV after sampling")
+    leak = sorted((run["diff_leak2"], run["leak_rate"] * ctotal) for run in runs)
+    note(f"track-hold: Ctotal {ctotal * 1e12:.4f} pF, leakage into X {leak[0][1]:.3g} to {leak[-1][1]:.3g} A")
     return {"ctotal": ctotal, "leak": leak}
 
 
@@ -496,8 +495,10 @@ def code_error(transistor, model):
 
 
 def agreement(run_dir, params):
-    folder, _ = simulate("macro", "agreement.sp", {}, run_dir)
-    table = measure.Table(str(folder / "agreement.txt"))
+    # Run the macro bench with frame 0 on the first input in place of the overrange input
+    inputs = dict(zip(("vin1", "vin2", "vin3"), AGREEMENT_VIN), vin_over=AGREEMENT_VIN[0])
+    folder, _ = simulate("macro", "macro.sp", inputs, run_dir)
+    table = measure.Table(str(folder / "macro.txt"))
     bits = ",".join(f"v(code{index})" for index in range(10))
     strobe_args = argparse.Namespace(bits=bits, valid="v(valid)", ovr="v(ovr)", threshold=0.9)
     strobes = measure.read_strobes(table, strobe_args)

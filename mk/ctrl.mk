@@ -8,7 +8,7 @@ CTRL_BUILD := build/ctrl
 CTRL_LIB   := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 
 # The RTL carries no timescale and takes the one of the file before it
-CTRL_IVERILOG := iverilog -g2012 -Wall -Wno-timescale
+CTRL_IVERILOG := iverilog -g2012 -Wall -Wno-timescale -I tests
 
 .PHONY: ctrl-test ctrl-synth
 

@@ -10,6 +10,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 FILES = ["benches/logic.sh", "model/kloslope_model.sv", "rtl/kloslope_ctrl.sv",
          "tests/logic/kloslope_logic_tb.sv", "tests/logic/kloslope_reset_tb.sv",
+         "tests/frame_table.svh", "tests/frame_watch.svh",
          "tests/cases/model_ideal.params"]
 
 

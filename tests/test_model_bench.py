@@ -152,7 +152,7 @@ def test_inline_drops_leaf_cells_and_copies_levels(tmp_path):
     deck = benches / "deck.sp"
     deck.write_text("* title\n.include ../cells/kloslope_preamp.spice\n.include ../cells/kloslope_top.spice\n"
                     ".include rig.inc\n.end\n")
-    lines = model_bench.inline(deck, tmp_path)
+    lines = model_bench.inline(deck)
     text = "\n".join(lines)
     assert "kloslope_preamp" not in text
     assert ".subckt kloslope_top a" in text
@@ -164,7 +164,7 @@ def test_inline_fails_on_missing_include(tmp_path):
     deck = tmp_path / "deck.sp"
     deck.write_text("* title\n.include nothing.inc\n.end\n")
     with pytest.raises(model_bench.BenchError, match="missing"):
-        model_bench.inline(deck, tmp_path)
+        model_bench.inline(deck)
 
 
 def test_environment_fails_outside_signoff(monkeypatch):
@@ -186,3 +186,18 @@ def test_parameter_file_lists_tables_line_by_line(tmp_path):
     model_bench.write_parameters({"ramp_slope": 9.2e4, "residue": [(0.0, 1e-3), (5e-9, 2e-3)]}, path)
     lines = [line for line in path.read_text().splitlines() if not line.startswith("#")]
     assert lines == ["ramp_slope 92000", "residue 0 0.001", "residue 5e-09 0.002"]
+
+
+def test_missing_controller_image_stops_before_ngspice(tmp_path, monkeypatch):
+    benches = tmp_path / "benches"
+    benches.mkdir()
+    (benches / "deck.sp").write_text("* title\n.model c d_cosim sim_args=[\"$ROOT/build/ctrl/kloslope_ctrl.vvp\"]\n.end\n")
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        (tmp_path / name).write_text("* empty\n")
+        monkeypatch.setenv(name, str(tmp_path / name))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setattr(model_bench, "BENCHES", benches)
+    monkeypatch.setattr(model_bench, "CTRL_IMAGE", tmp_path / "missing.vvp")
+    monkeypatch.setattr(model_bench, "stdcell_text", lambda: "* cells\n")
+    with pytest.raises(model_bench.BenchError, match="missing"):
+        model_bench.simulate("macro", "deck.sp", {}, tmp_path / "run")

@@ -3,24 +3,7 @@
 
 module kloslope_ctrl_tb;
 
-    // Frame table
-    localparam int FRAME_CYCLES = 1111;
-    localparam int SAMPLE_OFF   = 30;
-    localparam int TRACK_OFF    = 31;
-    localparam int HOLD_ON      = 32;
-    localparam int BOOST_OFF    = 48;
-    localparam int RAMP_START   = 56;
-    localparam int LATCH_ON     = 76;
-    localparam int COUNT_START  = 80;
-    localparam int RAMP_END     = 1104;
-    localparam int HOLD_OFF     = 1104;
-    localparam int TRACK_ON     = 1105;
-
-    // Wake-up and synchroniser latency, in clk rising edges
-    localparam int WAKE_CYCLES   = 400;
-    localparam int RESET_TO_WAIT = 4;
-    localparam int PD_TO_WAIT    = 2;
-    localparam int PD_TO_HELD    = 3;
+    `include "frame_table.svh"
 
     localparam real PERIOD      = 5.0;
     localparam real TRIP_DELAY  = 1.5;
@@ -82,35 +65,7 @@ module kloslope_ctrl_tb;
     int       ref_code = 0;
     int       mismatches [MAX_FRAMES + 1];
 
-    // Observed edges of the current frame
-    logic [4:0] lines, lines_before;
-    int         rise_at [5];
-    int         fall_at [5];
-    int         changes [5];
-    int         latch_first, latch_last, latch_pulses, latch_late;
-    int         valid_at, valid_count;
-    int         code_seen;
-    bit         ovr_seen;
-
-    assign lines = {boost, ramp_rst, hold_gnd, sample, track};
-
-    string line_name [5] = '{"track", "sample", "hold_gnd", "ramp_rst", "boost"};
-
-    task automatic clear_edges();
-        for (int i = 0; i < 5; i++) begin
-            rise_at[i] = -1;
-            fall_at[i] = -1;
-            changes[i] = 0;
-        end
-        latch_first = -1;
-        latch_last = -1;
-        latch_pulses = 0;
-        latch_late = 0;
-        valid_at = -1;
-        valid_count = 0;
-        code_seen = -1;
-        ovr_seen = 1'b0;
-    endtask
+    `include "frame_watch.svh"
 
     // Check one whole frame against the table
     task automatic check_frame(input int f);
@@ -234,32 +189,7 @@ module kloslope_ctrl_tb;
         end
 
         // Record the edges of the frame
-        if (running) begin
-            for (int i = 0; i < 5; i++) begin
-                if (lines[i] != lines_before[i]) begin
-                    changes[i]++;
-                    if (lines[i])
-                        rise_at[i] = cycle;
-                    else
-                        fall_at[i] = cycle;
-                end
-            end
-            if (valid) begin
-                valid_at = cycle;
-                valid_count++;
-                code_seen = code;
-                ovr_seen = ovr;
-            end
-            if (latch_clk) begin
-                if (latch_first < 0)
-                    latch_first = cycle;
-                latch_last = cycle;
-                latch_pulses++;
-                if (valid_at >= 0 && cycle > valid_at)
-                    latch_late++;
-            end
-        end
-        lines_before = lines;
+        record_edges(running, cycle);
     end
 
     // The gated clock must be low in every low half of clk

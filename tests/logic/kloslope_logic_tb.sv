@@ -3,25 +3,9 @@
 
 module kloslope_logic_tb;
 
-    // Frame table
-    localparam int FRAME_CYCLES = 1111;
-    localparam int SAMPLE_OFF   = 30;
-    localparam int TRACK_OFF    = 31;
-    localparam int HOLD_ON      = 32;
-    localparam int BOOST_OFF    = 48;
-    localparam int RAMP_START   = 56;
-    localparam int LATCH_ON     = 76;
-    localparam int COUNT_START  = 80;
-    localparam int RAMP_END     = 1104;
-    localparam int HOLD_OFF     = 1104;
-    localparam int TRACK_ON     = 1105;
-    localparam int CHANGE_CYCLE = 600;
+    `include "frame_table.svh"
 
-    // Wake-up and synchroniser latency, in clk rising edges
-    localparam int WAKE_CYCLES   = 400;
-    localparam int RESET_TO_WAIT = 4;
-    localparam int PD_TO_WAIT    = 2;
-    localparam int PD_TO_HELD    = 3;
+    localparam int CHANGE_CYCLE = 600;
 
     localparam real PERIOD      = 5.0;
     localparam int  NEVER       = 32'h7fffffff;
@@ -136,40 +120,7 @@ module kloslope_logic_tb;
     bit latch_next = 1'b0;
     bit ref_valid;
 
-    // Observed edges of the current frame
-    logic [4:0] lines;
-    logic [4:0] lines_before;
-    int         rise_at [5];
-    int         fall_at [5];
-    int         changes [5];
-    int         latch_first;
-    int         latch_last;
-    int         latch_pulses;
-    int         latch_late;
-    int         valid_at;
-    int         valid_count;
-    int         code_seen;
-    bit         ovr_seen;
-
-    assign lines = {boost, ramp_rst, hold_gnd, sample, track};
-
-    string line_name [5];
-
-    task automatic clear_frame();
-        for (int i = 0; i < 5; i++) begin
-            rise_at[i] = -1;
-            fall_at[i] = -1;
-            changes[i] = 0;
-        end
-        latch_first = -1;
-        latch_last = -1;
-        latch_pulses = 0;
-        latch_late = 0;
-        valid_at = -1;
-        valid_count = 0;
-        code_seen = -1;
-        ovr_seen = 1'b0;
-    endtask
+    `include "frame_watch.svh"
 
     // Check a whole frame
     task automatic check_frame(input int f);
@@ -239,7 +190,7 @@ module kloslope_logic_tb;
             frame = frame_base + absolute / FRAME_CYCLES;
             cycle = absolute % FRAME_CYCLES;
             if (cycle == 0) begin
-                clear_frame();
+                clear_edges();
                 found = 1'b0;
             end
             if (cycle == CHANGE_CYCLE && frame + 1 < FRAMES)
@@ -284,32 +235,7 @@ module kloslope_logic_tb;
               $sformatf("edge %0d: ready %b, want %b", edges, ready, running));
 
         // Record the edges of the frame
-        if (running) begin
-            for (int i = 0; i < 5; i++) begin
-                if (lines[i] != lines_before[i]) begin
-                    changes[i]++;
-                    if (lines[i])
-                        rise_at[i] = cycle;
-                    else
-                        fall_at[i] = cycle;
-                end
-            end
-            if (valid === 1'b1) begin
-                valid_at = cycle;
-                valid_count++;
-                code_seen = code;
-                ovr_seen = ovr;
-            end
-            if (latch_clk === 1'b1) begin
-                if (latch_first < 0)
-                    latch_first = cycle;
-                latch_last = cycle;
-                latch_pulses++;
-                if (valid_at >= 0 && cycle > valid_at)
-                    latch_late++;
-            end
-        end
-        lines_before = lines;
+        record_edges(running, cycle);
     end
 
     // Check that every latch clock edge is a clk edge of the same sense
@@ -369,12 +295,7 @@ module kloslope_logic_tb;
             case_checks[i] = 0;
             case_failed[i] = 0;
         end
-        line_name[0] = "track";
-        line_name[1] = "sample";
-        line_name[2] = "hold_gnd";
-        line_name[3] = "ramp_rst";
-        line_name[4] = "boost";
-        clear_frame();
+        clear_edges();
 
         // Frame plan
         plan(0, level_for(5), 5, 1'b0, CASE_CODES);
