@@ -204,6 +204,16 @@ def histogram_dnl(codes, min_hits=MIN_HITS, first=1, last=FULL_SCALE - 1):
 
 # Spectrum of a coherent sine
 
+def one_sided_power(codes):
+    """Power in each bin up to Nyquist, DC removed, no window."""
+    # Bins below Nyquist carry both halves of the two-sided spectrum, the Nyquist bin only one.
+    codes = np.asarray(codes, dtype=float)
+    power = 2 * np.abs(np.fft.rfft(codes - codes.mean())) ** 2
+    if codes.size % 2 == 0:
+        power[-1] /= 2
+    return power
+
+
 def sfdr_db(codes, cycles, conversions):
     """SFDR of a coherently sampled sine, fundamental in bin 'cycles', no window."""
     codes = check_codes(codes)
@@ -218,12 +228,7 @@ def sfdr_db(codes, cycles, conversions):
     if clipped.size:
         raise LinearityError(f"the sine clips: conversion {clipped[0]} gives code {codes[clipped[0]]}")
 
-    # Take the one-sided power spectrum
-    # Bins below Nyquist carry both halves of the two-sided spectrum, the Nyquist bin only one.
-    spectrum = np.fft.rfft(codes - codes.mean())
-    power = 2 * np.abs(spectrum) ** 2
-    if conversions % 2 == 0:
-        power[-1] /= 2
+    power = one_sided_power(codes)
 
     # Compare the fundamental with the largest other bin
     others = power.copy()

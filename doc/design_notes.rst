@@ -111,6 +111,9 @@ Sampled ramp level read inside the sampling kick
 Charge on X taken away from VB
    The next model bench took Cs/Ctotal and Cr/Ctotal from X - Y after sampling and during the ramp, with X up to 0.3 V from VB. There the capacitance on X is not linear: in the track-and-hold run at tt, X - Y after sampling gave Cs/Ctotal of 0.460 for inputs below 17 mV, 0.458 from 17 to 48 mV and 0.454 above, and the model read up to 2 codes above the transistor macro. The comparator decides with X back at VB, where that capacitance does not enter. The model bench now takes Cs/Cr and the offset from the ramp swing at which X - Y returns to zero, in a run of four frames that sample 30, 150 and 300 mV, and Cr/Ctotal from X - Y within 20 mV of that point. It prints how far the three swings lie off their line.
 
+Agreement with the model's noise on
+   The first agreement runs drew the model's comparator and sampling noise, while the transistor transient has none, so the model's codes carried an error that the transistors' codes do not (at tt the third input read 87 with the noise and 86 without). The agreement bench now runs the model with its noise off.
+
 Icarus too slow for the histogram
    The model runs about 20 conversions a second in Icarus and about 1,850 in Verilator, and the bench needs some 80,000 a corner. The bench runs the harness built by Verilator, and the controller bench and the reset test run the model in Icarus, so the model compiles without warnings in both.
 

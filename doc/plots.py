@@ -116,10 +116,7 @@ def model_spectrum(spectrum_axes, histogram_axes, run):
     codes = linearity.read_codes(folder / "sine.txt")
     result = linearity.sfdr_db(codes, cycles, conversions)
 
-    # Take the one-sided power as linearity.sfdr_db does
-    power = 2 * np.abs(np.fft.rfft(codes - codes.mean())) ** 2
-    if conversions % 2 == 0:
-        power[-1] /= 2
+    power = linearity.one_sided_power(codes)
     relative = 10 * np.log10(np.maximum(power / power[cycles], 1e-20))
 
     # Plot without the DC bin

@@ -74,7 +74,7 @@ Two commands do all the set-up and work on a fresh machine:
 
 `.ci/run` installs what the tests use (pytest) and then calls `make test`.
 
-On 8 cores a clean-clone run of `.ci/run` took 25 minutes and 164 CPU-minutes, most of it in the whole-macro benches with the extracted integrator. The longest single ngspice run, a macro bench, took about 9 minutes while eight runs shared the cores. A model bench run takes under 2 minutes a corner, and an agreement bench run about 5 minutes.
+On 8 cores a clean-clone run of `.ci/run` took 26 minutes and 169 CPU-minutes, most of it in the whole-macro benches with the extracted integrator. The longest single ngspice run, a macro bench, took about 9 minutes while eight runs shared the cores. A model bench run takes under 2 minutes a corner, and an agreement bench run about 5 minutes.
 
 ## Conversion frame
 
