@@ -22,6 +22,7 @@ module kloslope_ctrl (
     // Frame events, in clk cycles from frame start
     localparam cycle_t FRAME_CYCLES      = 1111;
     localparam cycle_t CYCLE_TRACK_ON    = 1105;
+    localparam cycle_t CYCLE_SAMPLE_ON   = 1104;
     localparam cycle_t CYCLE_SAMPLE_OFF  = 30;
     localparam cycle_t CYCLE_TRACK_OFF   = 31;
     localparam cycle_t CYCLE_HOLD_ON     = 32;
@@ -126,7 +127,10 @@ module kloslope_ctrl (
             {track, sample, hold_gnd, ramp_rst, boost, latch_en} <= HELD_LINES;
         else begin
             track    <= in_window(frame_next, CYCLE_TRACK_ON, CYCLE_TRACK_OFF);
-            sample   <= in_window(frame_next, CYCLE_RAMP_END, CYCLE_SAMPLE_OFF);
+            // Pull X back to VB one cycle after the decision, while plate A is
+            // still grounded. X then starts the reset at VB whatever the code,
+            // so it no longer kicks plate A through Cs when plate A is released.
+            sample   <= in_window(frame_next, CYCLE_SAMPLE_ON, CYCLE_SAMPLE_OFF) || found;
             hold_gnd <= in_window(frame_next, CYCLE_HOLD_ON, CYCLE_HOLD_OFF);
             ramp_rst <= in_window(frame_next, CYCLE_RAMP_END, CYCLE_RAMP_START);
             boost    <= in_window(frame_next, CYCLE_RAMP_END, CYCLE_BOOST_OFF);

@@ -2,6 +2,7 @@
 
     // Frame table
     localparam int FRAME_CYCLES = 1111;
+    localparam int SAMPLE_ON    = 1104;
     localparam int SAMPLE_OFF   = 30;
     localparam int TRACK_OFF    = 31;
     localparam int HOLD_ON      = 32;

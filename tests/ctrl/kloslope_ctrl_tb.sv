@@ -76,11 +76,12 @@ module kloslope_ctrl_tb;
         bit expect_ovr;
         int latch_stop;
 
-        rise_exp = '{TRACK_ON, RAMP_END, HOLD_ON, RAMP_END, RAMP_END};
+        rise_exp = '{TRACK_ON, SAMPLE_ON, HOLD_ON, RAMP_END, RAMP_END};
         fall_exp = '{TRACK_OFF, SAMPLE_OFF, HOLD_OFF, RAMP_START, BOOST_OFF};
         for (int i = 0; i < 5; i++) begin
             changes_exp = (rise_exp[i] >= 0) + (fall_exp[i] >= 0);
-            check(rise_at[i] == rise_exp[i] && fall_at[i] == fall_exp[i] && changes[i] == changes_exp,
+            check((rise_at[i] == rise_exp[i] || (i == 1 && rise_at[i] < rise_exp[i])) && fall_at[i] == fall_exp[i]
+                  && changes[i] == changes_exp,
                   $sformatf("frame %0d: %s rises at %0d, falls at %0d, %0d changes (want %0d, %0d, %0d)",
                             f, line_name[i], rise_at[i], fall_at[i], changes[i],
                             rise_exp[i], fall_exp[i], changes_exp));
@@ -95,6 +96,12 @@ module kloslope_ctrl_tb;
                 break;
             end
         end
+
+        // SAMPLE rises in the cycle after the valid strobe, or at SAMPLE_ON if that is earlier
+        if (COUNT_START + 2 + expect_code < SAMPLE_ON)
+            check(rise_at[1] == COUNT_START + 2 + expect_code,
+                  $sformatf("frame %0d: sample rises at %0d, want %0d after the decision", f, rise_at[1],
+                            COUNT_START + 2 + expect_code));
 
         // The latch clock stops with the pulse that rises with valid
         latch_stop = expect_ovr ? RAMP_END - 1 : COUNT_START + 1 + expect_code;
@@ -149,7 +156,7 @@ module kloslope_ctrl_tb;
         // Reference outputs
         if (running) begin
             want_track    = cycle < TRACK_OFF || cycle >= TRACK_ON;
-            want_sample   = cycle < SAMPLE_OFF || cycle >= RAMP_END;
+            want_sample   = cycle < SAMPLE_OFF || cycle >= SAMPLE_ON || found;
             want_hold     = cycle >= HOLD_ON && cycle < HOLD_OFF;
             want_ramp_rst = cycle < RAMP_START || cycle >= RAMP_END;
             want_boost    = cycle < BOOST_OFF || cycle >= RAMP_END;
