@@ -2,9 +2,10 @@
 
 PYTHON ?= python3
 CONFIG := signoff/kloslope.toml
-CONFIGS := signoff/kloslope_integrator.toml signoff/kloslope.toml
+CONFIGS := signoff/kloslope_integrator.toml signoff/kloslope_comparator.toml signoff/kloslope_track_hold.toml \
+	signoff/kloslope.toml
 
-.PHONY: all build test unit signoff plots clean crossings design-figures mismatch-figures
+.PHONY: all build test unit signoff plots clean crossings design-figures mismatch-figures input-figures
 
 # Convert three DC inputs on the transistor macro at tt
 all: build
@@ -56,3 +57,10 @@ design-figures: build
 # Spread of the comparator offset and of Cr/Cs over five mismatch samples at tt, outside CI
 mismatch-figures: build
 	signoff sim benches/mismatch.toml blocks --corner tt --samples 5 -j 5 --out build/signoff/mismatch
+
+# Tracking error at three source impedances, and the memory of the previous code at 1 kOhm, at every corner, outside CI
+input-figures: build
+	status=0; \
+	signoff sim benches/input.toml tracking --at rsrc=1k,2k,3k --samples 0 -j 4 --out build/signoff/input/tracking || status=1; \
+	signoff sim benches/input.toml memory --samples 0 -j 4 --out build/signoff/input/memory || status=1; \
+	exit $$status

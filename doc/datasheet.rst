@@ -96,17 +96,19 @@ Operating conditions
 Conversion frame and timing
 ---------------------------
 
-A frame is 1111 cycles of CLK (5.555 us). Every analog control line is registered in the controller and reaches its block through a sky130_fd_sc_hd buffer.
+A frame is 1111 cycles of CLK (5.555 us). Every analog control line is registered in the controller, leaves it through a sky130_fd_sc_hd buffer on VDDD and reaches its block through a level shifter to VDDA, so that VDDD can sit above or below VDDA within the supply range. The cycles are kept in one table, benches/frame.inc, which the benches read and a unit test holds the controller to.
 
 .. list-table::
    :header-rows: 1
 
    * - Cycle
      - Event
+   * - decision + 1
+     - SAMPLE rises one cycle after the decision and pulls X back to VB while plate A is still grounded.
    * - 1104
-     - RAMP_RST, BOOST and SAMPLE rise and HOLD_GND falls. OVR with CODE 1023 is given if no decision came.
+     - RAMP_RST and BOOST rise and HOLD_GND falls. SAMPLE rises here if no decision came, and OVR with CODE 1023 is given.
    * - 1105
-     - TRACK rises: plate A follows VIN while X and Y are held at VB and the ramp resets.
+     - TRACK rises: plate A follows VIN from VSS while X and Y are held at VB and the ramp resets.
    * - 30
      - SAMPLE falls: the sampling instant.
    * - 31
@@ -124,9 +126,9 @@ A frame is 1111 cycles of CLK (5.555 us). Every analog control line is registere
 
 CODE is about VIN divided by the ramp step, less 24, plus the offset of the comparator and the reset and the preamp's delay of eight to ten counts. An input above the ramp span gives CODE 1023 with OVR. The ramp span in 1024 counts follows the resistor and MIM corners, from about 0.35 V with the high resistor and MIM to 0.65 V at ss_cold with the low ones (see R11 in the design review).
 
-BOOST raises the OTA's tail and folding currents and closes a switch of about 1.5 kOhm from RAMP to VREF, so that the ramp resets from its top within the frame even after an overrange frame, and RAMP is held while plate A is grounded. The 24 counts of lead-in let the dip that the reset switch leaves on RAMP decay before the decisions of the lowest codes, which the preamp takes on X as it was eight to ten counts earlier (R36 in the design review).
+BOOST raises the OTA's tail and folding currents and closes a switch of about 0.75 kOhm from RAMP to VREF, so that the ramp resets from its top within the frame even after an overrange frame, and RAMP is held while plate A is grounded. The 24 counts of lead-in let the dip that the reset switch leaves on RAMP decay before the decisions of the lowest codes, which the preamp takes on X as it was eight to ten counts earlier (R36 in the design review).
 
-The first code after an overrange frame carries a memory of that frame at hot, slow corners. The preamp is still slewing out of its negative saturation at the sampling edge, and X is sampled up to 0.4 mV above Y. At fs_hot_highrc that code reads one to two counts low (R37 in the design review). Later frames are not affected.
+Because SAMPLE rises right after the decision, X is back at VB before the reset in every frame that decides, and plate A starts tracking from VSS whatever the previous code was. Only an overrange frame leaves X below VB at cycle 1104, by up to half the input's excess over the span. Its pull back to VB kicks RAMP through Cr and plate A through Cs. The reset switch absorbs the kick on RAMP, and the source must absorb the kick on plate A during tracking, which sets the largest source impedance (see the input below).
 
 While RST_N is low, while PD is high and for 400 cycles (2 us) after PD falls, the controller holds TRACK, SAMPLE, RAMP_RST and BOOST high, HOLD_GND low and the latch clock stopped, and READY low. Frame 0 starts from that state.
 

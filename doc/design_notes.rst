@@ -100,7 +100,13 @@ Ramp start seen through the preamp delay
    The first model bench runs gave an INL of 2.82 LSB at fs_hot_highrc and 0.91 LSB at tt, all in codes 1 to 10. The preamp delays the decision by eight to ten counts, so with 16 counts of lead-in count 0 was decided on X only six to eight cycles after the reset switch opened, while RAMP was still recovering from the switch's release. A slower RAMP_RST edge (up to 20 ns) only spread the dip. The frame now starts the ramp at cycle 56, 24 counts ahead of count 0, and moves sampling, plate A and BOOST two cycles earlier (design review, R36).
 
 Frames tried for the longer lead-in
-   Sampling at 32 with BOOST falling at 44 gave an INL of 0.04 LSB, but the ramp after a full input step started 0.22 mV higher at tt and 0.71 mV higher at fs_hot_highrc, and the model, which takes its ramp from such a frame, read 2 to 4 codes above the transistor macro. Plate A's step needs BOOST for 16 cycles. Sampling at 26 kept that, but at fs_hot_highrc the first code after an overrange frame read 24 against 31, with RAMP still 1.2 mV low at the sampling edge. Sampling at 28 still read 27 against 30, with RAMP 0.4 mV low and X 0.39 mV above Y, because the preamp was still slewing out of its negative saturation (R37). Sampling at 30 reads 31. In ramp bench runs at the four corners, 14 cycles of BOOST after plate A or 6 cycles from BOOST to the ramp start left up to 0.19 mV of start shift at fs_hot_highrc.
+   Sampling at 32 with BOOST falling at 44 gave an INL of 0.04 LSB, but the ramp after a full input step started 0.22 mV higher at tt and 0.71 mV higher at fs_hot_highrc, and the model, which takes its ramp from such a frame, read 2 to 4 codes above the transistor macro. Plate A's step needs BOOST for 16 cycles. Sampling at 26 kept that, but at fs_hot_highrc the first code after an overrange frame read 24 against 31, with RAMP still 1.2 mV low at the sampling edge. Sampling at 28 still read 27 against 30, with RAMP 0.4 mV low and X 0.39 mV above Y. This was put on the preamp's recovery from saturation (R37), but it was the reset (see the memory of an overrange frame below). Sampling at 30 reads 31. In ramp bench runs at the four corners, 14 cycles of BOOST after plate A or 6 cycles from BOOST to the ramp start left up to 0.19 mV of start shift at fs_hot_highrc.
+
+Memory of an overrange frame was the reset
+   The first code after an overrange frame read one to two counts low at fs_hot_highrc, which R37 put on the preamp. Runs of a scratch deck on the ramp rig (an overrange frame, then 16 mV, latch clock stopped, not kept in the project) showed the reset instead. When SAMPLE pulled X up from 187 mV below VB, VB dipped 25 mV and RAMP was pushed 36 mV above its top, and the reset loop then undershot. At the sampling edge RAMP was 34 uV low, X 25 uV above Y and plate A 21 uV short, against the frame that followed an in-range frame. Starting the reset three cycles after SAMPLE made it worse (RAMP 92 uV low), because the OTA absorbs the kick slowly in the ramp state and the reset lost three cycles. The assist switch is now 8 um wide (about 0.75 kOhm), which left 15 uV on RAMP, 6 uV between X and Y and 10 uV on plate A.
+
+Plate A remembered the previous code
+   With 2.9 kOhm in series with VIN at tt, 16 mV left plate A at 16.11 mV after a frame at 0.44 V and at 15.69 mV after a frame at 16 mV in the scratch deck, about one LSB apart. X's pull back to VB at cycle 1104 kicked the floating plate A through Cs. Holding plate A at VSS four cycles longer still left 0.14 mV and cut the tracking time. SAMPLE now rises one cycle after the decision, while plate A is grounded, and the two cases agree within 1 uV. After an overrange frame X is still pulled up at cycle 1104, and at fs_hot_highrc with 2.9 kOhm plate A was 1.0 mV high at the sampling edge, because VB recovers from its dip in about 50 ns and plate A follows X through the source. With 1 kOhm it was 20 uV, so the datasheet gives 1 kOhm as the largest source impedance.
 
 Model
 -----
