@@ -6,6 +6,7 @@ import functools
 import math
 import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
@@ -28,16 +29,18 @@ STDCELLS = ("sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__buf_4")
 LEAF_FILES = {
     "kloslope_bias.spice", "kloslope_integrator.spice", "kloslope_ota.spice",
     "kloslope_track_hold.spice", "kloslope_preamp.spice", "kloslope_latch.spice",
+    "kloslope_level_shift.spice",
 }
 
-# Frames of the block run, in counts of 5 ns from its first frame at 1 us
+# Frame cycles as in benches/frame.inc, and the block run's first frame at 1 us
 CLOCK = 5e-9
 FRAMES_T0 = 1e-6
+FRAME_CYCLES = 1111
 SAMPLE_CYCLE = 30
 RAMP_START_CYCLE = 56
 COUNT_START_CYCLE = 80
-RAMP_CYCLES = 1048
-FRAME_CYCLES = 1111
+RAMP_END_CYCLE = 1104
+RAMP_CYCLES = RAMP_END_CYCLE - RAMP_START_CYCLE
 COUNTS = 1024
 FRAME_VIN = (0.03, 0.15, 0.3)
 RAMP_FRAME = 2
@@ -50,6 +53,9 @@ RESIDUE_POINTS = 128
 # Track-and-hold runs: input and RAMP step, chosen so X sits near VB and at two levels below it
 TRACK_HOLD_RUNS = (("a", 0.0, -0.25), ("b", 0.4, 0.4), ("c", 0.5, 0.0))
 CHARGE = 1e-12
+
+# Comparator run: one pass for each ramp rate of the deck
+COMPARATOR_PASSES = 3
 
 # Settling fit window after power-down release
 SETTLE_FIT = (1.0e-6, 2.5e-6)
@@ -121,6 +127,7 @@ def write_deck(name, deck, params, run_dir):
         raise BenchError(f"{deck} has no title line")
     overrides = dict(params)
     overrides["vdd"] = float(environment("SIGNOFF_VDD"))
+    overrides["vddd"] = float(environment("SIGNOFF_VDDD"))
     end = max(index for index, line in enumerate(body) if line.strip().lower() == ".end")
     text = [body[0],
             f".include {environment('SIGNOFF_HEADER')}",
@@ -281,19 +288,39 @@ def track_hold_block(run_dir):
     return {"ctotal": ctotal, "leak": leak}
 
 
-def comparator_block(run_dir, rate):
-    _, values = simulate("comparator", "model_comparator.sp", {"rate": rate}, run_dir)
+def comparator_figures(values):
+    """Offset, gain, delay table, noise time constant and latch delay from the comparator run's prints."""
     offset = one(values, "offset_v", "comparator")
     gain = one(values, "gain", "comparator")
+    band = one(values, "band_hz", "comparator")
     delays = values.get("delay", [])
     overdrives = values.get("overdrive", [])
-    if len(delays) != 3 or len(overdrives) != 3:
-        raise BenchError(f"comparator: expected three delays, found {len(delays)}")
-    if gain <= 1 or min(delays) <= 0:
-        raise BenchError(f"comparator: gain {gain:.4g} or delay {min(delays):.4g} s out of sense")
-    note(f"comparator: offset {offset * 1e6:.3f} uV, gain {gain:.1f}, "
-         f"delay {min(delays) * 1e9:.2f} to {max(delays) * 1e9:.2f} ns")
-    return {"offset": offset, "gain": gain, "delay": sorted(zip(overdrives, delays))}
+    latch = values.get("latch_delay", [])
+    if not len(delays) == len(overdrives) == len(latch) == COMPARATOR_PASSES:
+        raise BenchError(f"comparator: expected {COMPARATOR_PASSES} passes, found {len(delays)} delays, "
+                         f"{len(overdrives)} overdrives and {len(latch)} latch delays")
+    if not gain > 1 or not band > 0:
+        raise BenchError(f"comparator: gain {gain:.4g} or band {band:.4g} Hz out of sense")
+    if min(delays) <= 0 or min(overdrives) <= 0:
+        raise BenchError(f"comparator: delay {min(delays):.4g} s or overdrive {min(overdrives):.4g} V out of sense")
+    if not 0 < min(latch) <= max(latch) < CLOCK:
+        raise BenchError(f"comparator: latch delay {min(latch):.4g} to {max(latch):.4g} s, not within one count")
+
+    # Take the slowest latch pass, since the controller samples TRIP one count after the edge
+    # The preamp's first stage sets the band, and its noise correlates over one time constant.
+    return {"offset": offset, "gain": gain, "delay": sorted(zip(overdrives, delays)),
+            "latch_delay": max(latch), "latch_delays": latch, "noise_tau": 1 / (2 * math.pi * band)}
+
+
+def comparator_block(run_dir, rate):
+    _, values = simulate("comparator", "model_comparator.sp", {"rate": rate}, run_dir)
+    figures = comparator_figures(values)
+    delays = [delay for _, delay in figures["delay"]]
+    note(f"comparator: offset {figures['offset'] * 1e6:.3f} uV, gain {figures['gain']:.1f}, "
+         f"delay {min(delays) * 1e9:.2f} to {max(delays) * 1e9:.2f} ns, "
+         f"latch delay {min(figures['latch_delays']) * 1e9:.3f} to {figures['latch_delay'] * 1e9:.3f} ns, "
+         f"noise time constant {figures['noise_tau'] * 1e9:.2f} ns")
+    return figures
 
 
 def noise_block(run_dir):
@@ -361,8 +388,9 @@ def parameters(run_dir):
         # X - Y returns to zero at a ramp swing of swing_offset with no input, and the comparator adds its own.
         "offset_x": comparator["offset"] + frames["swing_offset"] * cr / ctotal,
         "delay": comparator["delay"],
-        "latch_delay": 1.5e-9,
+        "latch_delay": comparator["latch_delay"],
         "noise_x": noise["comparator_uv"] * 1e-6 / noise["ctotal_over_cs"],
+        "noise_tau": comparator["noise_tau"],
         "noise_sample": math.hypot(noise["sampling_uv"], noise["integrator_uv"]) * 1e-6,
         **settling,
     }
@@ -431,7 +459,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="kloslope model bench")
     mode = parser.add_mutually_exclusive_group()
     mode.add_argument("--agreement", action="store_true",
-                      help="run the transistor macro and the model on the three low-code inputs instead")
+                      help="run the transistor macro and the model on the macro bench's own sequence instead")
     mode.add_argument("--blocks", action="store_true",
                       help="run the block runs alone and print the model's parameters")
     args = parser.parse_args(argv)
@@ -477,14 +505,51 @@ def parameter_figures(values):
         ("comparator_offset_mv", values["offset_x"] * values["ctotal"] / values["cs"] * 1e3),
         ("cr_over_cs", values["cr"] / values["cs"]),
         ("delay_ns", values["delay"][len(values["delay"]) // 2][1] * 1e9),
+        ("latch_delay_ns", values["latch_delay"] * 1e9),
         ("noise_x_uv", values["noise_x"] * 1e6),
+        ("noise_tau_ns", values["noise_tau"] * 1e9),
         ("settle_tau_ns", values["settle_tau"] * 1e9),
     ]
 
 
 # Agreement with the transistor macro
 
-AGREEMENT_VIN = (16.0e-3, 31.539e-3, 47.078e-3)
+# The macro bench's inputs in the order of its frames, overrange frame first
+MACRO_DECK = "macro.sp"
+MACRO_SEQUENCE = ("vin_over", "vin1", "vin2", "vin3")
+SPICE_SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
+               "f": 1e-15}
+
+
+def spice_number(text):
+    """A SPICE number such as 16.0m, 10meg or 2.5e-3; None for anything else."""
+    match = re.fullmatch(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpf])?[a-z]*", text.strip(), re.I)
+    if not match:
+        return None
+    return float(match.group(1)) * SPICE_SCALE.get((match.group(2) or "").lower(), 1.0)
+
+
+def deck_values(path, names):
+    """Plain numbers given to names on the .param lines of a deck, in the order of names."""
+    found = {}
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise BenchError(f"cannot read {path}: {error}") from None
+    for line in lines:
+        if not re.match(r"^\.param\s", line, re.I):
+            continue
+        for name, value in re.findall(r"(\w+)\s*=\s*(\S+)", line):
+            found[name.lower()] = value
+    values = []
+    for name in names:
+        if name.lower() not in found:
+            raise BenchError(f"{path.name} sets no {name}")
+        value = spice_number(found[name.lower()])
+        if value is None:
+            raise BenchError(f"{path.name}: {name}={found[name.lower()]} is not a number")
+        values.append(value)
+    return values
 
 
 def code_error(transistor, model):
@@ -494,30 +559,47 @@ def code_error(transistor, model):
     return max(abs(int(first) - int(second)) for first, second in zip(transistor, model))
 
 
+def cpu_minutes():
+    """CPU time of this process and its finished children, in minutes."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
+
+
 def agreement(run_dir, params):
-    # Run the macro bench with frame 0 on the first input in place of the overrange input
-    inputs = dict(zip(("vin1", "vin2", "vin3"), AGREEMENT_VIN), vin_over=AGREEMENT_VIN[0])
-    folder, _ = simulate("macro", "macro.sp", inputs, run_dir)
+    inputs = deck_values(BENCHES / MACRO_DECK, MACRO_SEQUENCE)
+    listed = ", ".join(f"{value * 1e3:g} mV" for value in inputs)
+
+    # Run the macro bench as it is
+    note(f"agreement: macro sequence {listed}")
+    start = cpu_minutes()
+    folder, _ = simulate("macro", MACRO_DECK, {}, run_dir)
+    macro_minutes = cpu_minutes() - start
     table = measure.Table(str(folder / "macro.txt"))
     bits = ",".join(f"v(code{index})" for index in range(10))
     strobe_args = argparse.Namespace(bits=bits, valid="v(valid)", ovr="v(ovr)", threshold=0.9)
     strobes = measure.read_strobes(table, strobe_args)
-    if len(strobes) != 1 + len(AGREEMENT_VIN):
-        raise BenchError(f"agreement: expected {1 + len(AGREEMENT_VIN)} frames, found {len(strobes)}")
-    transistor = [code for code, _ in strobes[1:]]
+    if len(strobes) != len(inputs):
+        raise BenchError(f"agreement: expected {len(inputs)} frames, found {len(strobes)}")
+    transistor = [code for code, _ in strobes]
 
-    vins = ",".join(f"{value:.10g}" for value in (AGREEMENT_VIN[0],) + AGREEMENT_VIN)
-    # The transistor transient has no noise, so the model runs without it too
+    # Convert the same sequence on the model
+    # The transistor transient has no noise, so the model runs without it too.
+    vins = ",".join(f"{value:.10g}" for value in inputs)
     run_model(run_dir, params, "frames", "frames.txt", {"vins": vins, "kloslope_noise": 0})
-    model = linearity.read_codes(str(run_dir / "frames.txt"))
-    if len(model) != 1 + len(AGREEMENT_VIN):
-        raise BenchError(f"agreement: the model gave {len(model)} codes")
-    model = list(model[1:])
-    for vin, first, second in zip(AGREEMENT_VIN, transistor, model):
-        note(f"agreement: {vin * 1e3:.3f} mV reads {first} on transistors and {second} on the model")
-    figures = [(f"transistor_code_{index}", code) for index, code in enumerate(transistor, 1)]
-    figures += [(f"model_code_{index}", code) for index, code in enumerate(model, 1)]
-    figures.append(("code_error_lsb", code_error(transistor, model)))
+    model = [int(code) for code in linearity.read_codes(str(run_dir / "frames.txt"))]
+    if len(model) != len(inputs):
+        raise BenchError(f"agreement: the model gave {len(model)} codes for {len(inputs)} frames")
+
+    error = code_error(transistor, model)
+    note(f"agreement: transistor codes {' '.join(map(str, transistor))}, "
+         f"overrange {' '.join(str(over) for _, over in strobes)}")
+    note(f"agreement: model codes {' '.join(map(str, model))}")
+    note(f"agreement: largest difference {error} LSB")
+    note(f"agreement: transistor macro {macro_minutes:.2f} CPU-minutes, whole bench {cpu_minutes():.2f}")
+    figures = [(f"transistor_code_{frame}", code) for frame, code in enumerate(transistor)]
+    figures += [(f"model_code_{frame}", code) for frame, code in enumerate(model)]
+    figures.append(("code_error_lsb", error))
     return figures
 
 

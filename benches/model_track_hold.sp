@@ -1,14 +1,15 @@
 * kloslope model block run: charge sharing, sampling offset and leakage of X
 .include ../cells/kloslope_comparator.spice
+.include ../cells/kloslope_level_shift.spice
 
-.param vdd=1.8 tc=5n edge=100p t0=1u vin_level=0 ramp_step=-0.25
+.param vdd=1.8 vddd=1.8 tc=5n edge=100p t0=1u vin_level=0 ramp_step=-0.25
 .param tstep={t0+300n} tcharge={t0+3600n} icharge=10u
 .csparam thold={t0+2*tc+100n} tbefore={t0+290n} tafter={t0+600n} tleak1={t0+1500n} tleak2={t0+3500n}
 .csparam tcharge={tcharge} tcharged={tcharge+200n} qcharge={icharge*100n}
 
 * supplies and references
 VDDA vdda 0 {vdd}
-VDDD vddd 0 {vdd}
+VDDD vddd 0 {vddd}
 IREF vdda iref 10u
 RIREF vdda iref 10meg
 VPD pd 0 0
@@ -19,16 +20,20 @@ RVIN vin_src vin 500
 VRAMP ramp_src 0 pwl(0 0.45 {tstep} 0.45 {tstep+100n} {0.45+ramp_step})
 RRAMP ramp_src ramp 100
 
-* sampling, track off and plate A to ground, as at cycles 32, 33 and 34 of a frame
-VSA sample_src 0 pwl(0 {vdd} {t0} {vdd} {t0+edge} 0)
-VTR track_src 0 pwl(0 {vdd} {t0+tc} {vdd} {t0+tc+edge} 0)
-VHG hold_src 0 pwl(0 0 {t0+2*tc} 0 {t0+2*tc+edge} {vdd})
-XBSA sample_src 0 0 vddd vddd sample sky130_fd_sc_hd__buf_2
-XBTR track_src 0 0 vddd vddd track sky130_fd_sc_hd__buf_2
-XBHG hold_src 0 0 vddd vddd hold sky130_fd_sc_hd__buf_2
-CSA sample 0 20f
-CTR track 0 20f
-CHG hold 0 20f
+* sampling, track off and plate A to ground, one count apart as in a frame
+* Each line goes from a kit buffer on VDDD through a level shifter to VDDA, as in the macro.
+VSA sample_src 0 pwl(0 {vddd} {t0} {vddd} {t0+edge} 0)
+VTR track_src 0 pwl(0 {vddd} {t0+tc} {vddd} {t0+tc+edge} 0)
+VHG hold_src 0 pwl(0 0 {t0+2*tc} 0 {t0+2*tc+edge} {vddd})
+XBSA sample_src 0 0 vddd vddd sample_buf sky130_fd_sc_hd__buf_2
+XBTR track_src 0 0 vddd vddd track_buf sky130_fd_sc_hd__buf_2
+XBHG hold_src 0 0 vddd vddd hold_buf sky130_fd_sc_hd__buf_2
+CSA sample_buf 0 20f
+CTR track_buf 0 20f
+CHG hold_buf 0 20f
+XLSSA vdda vddd 0 sample_buf sample kloslope_level_shift
+XLSTR vdda vddd 0 track_buf track kloslope_level_shift
+XLSHG vdda vddd 0 hold_buf hold kloslope_level_shift
 
 * known charge into X, 1 pC, to give Ctotal
 ICHG 0 x pulse(0 {icharge} {tcharge} 1n 1n 100n 1)

@@ -107,7 +107,8 @@ module kloslope_model (
     localparam int KEY_SETTLE_TAU    = 10;
     localparam int KEY_SETTLE_SLOPE  = 11;
     localparam int KEY_SETTLE_OFFSET = 12;
-    localparam int SCALARS           = 13;
+    localparam int KEY_NOISE_TAU     = 13;
+    localparam int SCALARS           = 14;
     localparam int KEY_RESIDUE       = 100;
     localparam int KEY_LEAK          = 101;
     localparam int KEY_DELAY         = 102;
@@ -161,6 +162,7 @@ module kloslope_model (
     real settle_tau;
     real settle_slope;
     real settle_offset;
+    real noise_tau;
 
     real table_x [TABLE_SIZE];
     real table_y [TABLE_SIZE];
@@ -173,6 +175,9 @@ module kloslope_model (
     logic [63:0] noise_state;
     bit          spare_ready;
     real         spare;
+    bit          noise_drawn;
+    real         noise_level;
+    real         noise_time;
 
     // Analog state
     bit  ramping;
@@ -208,6 +213,7 @@ module kloslope_model (
             KEY_SETTLE_TAU:    return "settle_tau";
             KEY_SETTLE_SLOPE:  return "settle_slope";
             KEY_SETTLE_OFFSET: return "settle_offset";
+            KEY_NOISE_TAU:     return "noise_tau";
             default:           return "?";
         endcase
     endfunction
@@ -358,10 +364,11 @@ module kloslope_model (
         settle_tau    = scalar[KEY_SETTLE_TAU];
         settle_slope  = scalar[KEY_SETTLE_SLOPE];
         settle_offset = scalar[KEY_SETTLE_OFFSET];
+        noise_tau     = scalar[KEY_NOISE_TAU];
 
         // Check the values that divide or scale
-        if (!(vref_bench > 0.0) || !(ctotal > 0.0) || !(settle_tau > 0.0))
-            $fatal(1, "%s: vref_bench, ctotal and settle_tau must be above 0", path);
+        if (!(vref_bench > 0.0) || !(ctotal > 0.0) || !(settle_tau > 0.0) || !(noise_tau > 0.0))
+            $fatal(1, "%s: vref_bench, ctotal, settle_tau and noise_tau must be above 0", path);
         if (cs < 0.0 || cr < 0.0 || latch_delay < 0.0 || noise_x < 0.0 || noise_sample < 0.0)
             $fatal(1, "%s: cs, cr, latch_delay and the noise must not be negative", path);
         for (int i = 0; i < delay_count; i++)
@@ -464,6 +471,7 @@ module kloslope_model (
         end
         noise_state = scramble_seed(64'(seed));
         spare_ready = 1'b0;
+        noise_drawn = 1'b0;
 
         $display("kloslope_model: %s, %0d residue, %0d leak and %0d delay points, seed %0d, noise %0d", path,
                  residue_count, leak_count, delay_count, seed, noise_on);
@@ -574,6 +582,19 @@ module kloslope_model (
     always @(posedge clk)
         integrate_leak(now());
 
+    // Comparator noise, filtered by the preamp's band
+    // A first-order filter of time constant noise_tau keeps the rms at noise_x
+    // whatever the spacing of the latch edges.
+    function automatic real comparator_noise(input real t);
+        real carried;
+
+        carried = noise_drawn ? $exp(-(t - noise_time) / noise_tau) : 0.0;
+        noise_level = carried * noise_level + $sqrt(1.0 - carried * carried) * noise_x * gaussian();
+        noise_time = t;
+        noise_drawn = 1'b1;
+        return noise_level;
+    endfunction
+
     // Comparator, decided at each latch clock edge
     // The preamp's delay depends on the overdrive, so the latch sees X as it
     // was that delay before the edge.
@@ -589,7 +610,7 @@ module kloslope_model (
         lag = interpolate(DELAY_FIRST, delay_count, x_voltage(t) - offset);
         level = x_voltage(t - lag) - offset;
         if (noise_on)
-            level += noise_x * gaussian();
+            level += comparator_noise(t);
         decision = level > 0.0;
         // The delay comes from the parameter file and may be zero
         /* verilator lint_off ZERODLY */

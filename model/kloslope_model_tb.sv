@@ -7,7 +7,6 @@ module kloslope_model_tb;
 
     localparam real PERIOD       = 5.0;
     localparam int  FRAME_CYCLES = 1111;
-    localparam int  CHANGE_CYCLE = 600;
     localparam int  CODES        = 1024;
     localparam real PI           = 3.14159265358979323846;
 
@@ -222,17 +221,15 @@ module kloslope_model_tb;
         end
     endtask
 
-    // Codes of the inputs in levels, with vin changed in cycle 600 of the frame before
+    // Codes of the inputs in levels, with vin changed in the frame before
+    // The next input is applied half a clock after each sampling edge, so it
+    // follows the controller's frame wherever that puts SAMPLE.
     task automatic run_frames();
-        real ready_time;
-
         start_frames(levels[0]);
-        ready_time = $realtime;
         fork
             for (int n = 1; n < levels.size(); n++) begin
-                /* verilator lint_off ZERODLY */
-                #(ready_time + ((n - 1) * FRAME_CYCLES + CHANGE_CYCLE) * PERIOD - $realtime);
-                /* verilator lint_on ZERODLY */
+                @(negedge dut.sample);
+                @(negedge clk);
                 vin = levels[n];
             end
             for (int n = 0; n < levels.size(); n++) begin
