@@ -1,6 +1,5 @@
 # Tests of the model bench's own measurements
 
-import argparse
 import math
 import shutil
 import subprocess
@@ -285,8 +284,9 @@ def icarus_build(tmp_path, top, sources):
     if not shutil.which("iverilog") or not shutil.which("vvp"):
         pytest.fail("iverilog and vvp are needed")
     image = tmp_path / f"{top}.vvp"
-    command = ["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-s", top, "-o", str(image),
-               str(ROOT / "model/kloslope_model.sv"), str(ROOT / "rtl/kloslope_ctrl.sv")] + [str(path) for path in sources]
+    sources = [ROOT / "model/kloslope_model.sv", ROOT / "rtl/kloslope_ctrl.sv"] + list(sources)
+    command = ["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-s", top, "-o", str(image)]
+    command += [str(path) for path in sources]
     built = subprocess.run(command, capture_output=True, text=True)
     assert built.returncode == 0, built.stdout + built.stderr
     return image
@@ -294,7 +294,8 @@ def icarus_build(tmp_path, top, sources):
 
 def noise_params(tmp_path, noise_x=100e-6, noise_tau=32e-9):
     text = (ROOT / "tests/cases/model_ideal.params").read_text()
-    text = text.replace("noise_x 0.0\n", f"noise_x {noise_x}\n").replace("noise_tau 3.0e-8\n", f"noise_tau {noise_tau}\n")
+    text = text.replace("noise_x 0.0\n", f"noise_x {noise_x}\n")
+    text = text.replace("noise_tau 3.0e-8\n", f"noise_tau {noise_tau}\n")
     path = tmp_path / "noise.params"
     path.write_text(text)
     return path
