@@ -131,7 +131,10 @@ module kloslope_logic_tb;
         int  strobe;
         int  latch_stop;
 
-        rise_want = '{TRACK_ON, RAMP_END, HOLD_ON, RAMP_END, RAMP_END};
+        // SAMPLE rises in the cycle after the strobe, or at SAMPLE_ON if that comes first
+        rise_want = '{TRACK_ON, SAMPLE_ON, HOLD_ON, RAMP_END, RAMP_END};
+        if (COUNT_START + 2 + frame_code[f] < SAMPLE_ON)
+            rise_want[1] = COUNT_START + 2 + frame_code[f];
         fall_want = '{TRACK_OFF, SAMPLE_OFF, HOLD_OFF, RAMP_START, BOOST_OFF};
         for (int i = 0; i < 5; i++)
             check(CASE_LINES, rise_at[i] == rise_want[i] && fall_at[i] == fall_want[i] && changes[i] == 2,
@@ -203,7 +206,7 @@ module kloslope_logic_tb;
         if (running) begin
             // Lines and strobe of the frame table
             check(CASE_LINES, {track, sample, hold_gnd, ramp_rst, boost} === {
-                      cycle < TRACK_OFF || cycle >= TRACK_ON, cycle < SAMPLE_OFF || cycle >= RAMP_END,
+                      cycle < TRACK_OFF || cycle >= TRACK_ON, cycle < SAMPLE_OFF || cycle >= SAMPLE_ON || found,
                       cycle >= HOLD_ON && cycle < HOLD_OFF, cycle < RAMP_START || cycle >= RAMP_END,
                       cycle < BOOST_OFF || cycle >= RAMP_END},
                   $sformatf("frame %0d cycle %0d: track, sample, hold_gnd, ramp_rst, boost = %b%b%b%b%b", frame,
