@@ -48,9 +48,9 @@ crossings: build
 		--out build/signoff/crossings/macro || status=1; \
 	exit $$status
 
-# OTA noise factor and the margins of the OTA and preamp, whose device probes need the schematic
+# OTA noise factor and the margins of the OTA, preamp and bias generator, whose device probes need the schematic
 design-figures: build
-	signoff sim benches/schematic.toml ota_noise ota_margins preamp_margins --schematic --samples 0 \
+	signoff sim benches/schematic.toml ota_noise ota_margins preamp_margins bias_margins --schematic --samples 0 \
 		--out build/signoff/design-figures
 
 # Spread of the comparator offset and of Cr/Cs over five mismatch samples at tt, outside CI

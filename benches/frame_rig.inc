@@ -8,12 +8,12 @@ RVREF vref_src vref 50
 VPD pd 0 0
 
 * frame controls from bench drivers with real edges, through kit buffers as in the macro
-VDDD vddd 0 {vdd}
-VTR track_src 0 pulse({vdd} 0 {t0+31*tc} {edge} {edge} {(1105-31)*tc-edge} {per})
-VSA sample_src 0 pulse({vdd} 0 {t0+30*tc} {edge} {edge} {(1104-30)*tc-edge} {per})
-VHG hold_src 0 pulse(0 {vdd} {t0+32*tc} {edge} {edge} {(1104-32)*tc-edge} {per})
-VBS boost_src 0 pulse({vdd} 0 {t0+48*tc} {edge} {edge} {(1104-48)*tc-edge} {per})
-VRS reset_src 0 pulse({vdd} 0 {t0+56*tc} {edge} {edge} {(1104-56)*tc-edge} {per})
+VDDD vddd 0 {vddd}
+VTR track_src 0 pulse({vddd} 0 {t0+31*tc} {edge} {edge} {(1105-31)*tc-edge} {per})
+VSA sample_src 0 pulse({vddd} 0 {t0+30*tc} {edge} {edge} {(1104-30)*tc-edge} {per})
+VHG hold_src 0 pulse(0 {vddd} {t0+32*tc} {edge} {edge} {(1104-32)*tc-edge} {per})
+VBS boost_src 0 pulse({vddd} 0 {t0+48*tc} {edge} {edge} {(1104-48)*tc-edge} {per})
+VRS reset_src 0 pulse({vddd} 0 {t0+56*tc} {edge} {edge} {(1104-56)*tc-edge} {per})
 XBTR track_src 0 0 vddd vddd track sky130_fd_sc_hd__buf_2
 XBSA sample_src 0 0 vddd vddd sample sky130_fd_sc_hd__buf_2
 XBHG hold_src 0 0 vddd vddd hold sky130_fd_sc_hd__buf_2
@@ -27,5 +27,5 @@ CRS reset 0 20f
 VLC latch_clk 0 0
 
 * device under test
-XDUT vdda 0 vin vref iref pd track sample hold reset boost latch_clk trip kloslope_analog
+XDUT vdda vddd 0 vin vref iref pd track sample hold reset boost latch_clk trip kloslope_analog
 CTRIP trip 0 5f

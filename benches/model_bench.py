@@ -27,7 +27,7 @@ STDCELLS = ("sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__buf_4")
 # Leaf cells come from the sign-off netlist, never from the bench's own includes
 LEAF_FILES = {
     "kloslope_bias.spice", "kloslope_integrator.spice", "kloslope_ota.spice",
-    "kloslope_track_hold.spice", "kloslope_preamp.spice", "kloslope_latch.spice",
+    "kloslope_track_hold.spice", "kloslope_preamp.spice", "kloslope_latch.spice", "kloslope_level_shift.spice",
 }
 
 # Frames of the block run, in counts of 5 ns from its first frame at 1 us

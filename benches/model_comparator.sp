@@ -24,7 +24,7 @@ CINN inn 0 17p
 * comparator with its latch clock held low, so the preamp output is read before any decision
 * A run with the latch clocked at 200 MHz gave the same delay within 0.5 ns at tt.
 VLC latch_clk 0 0
-XCMP vdda 0 inp inn latch_clk vbp_pre trip kloslope_comparator
+XCMP vdda 0 inp inn latch_clk vbp_pre pd trip kloslope_comparator
 CTRIP trip 0 5f
 
 .control

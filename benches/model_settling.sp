@@ -7,7 +7,7 @@
 
 * supplies and references
 VDDA vdda 0 {vdd}
-VDDD vddd 0 {vdd}
+VDDD vddd 0 {vddd}
 IREF vdda iref 10u
 RIREF vdda iref 10meg
 VREF vref_src 0 0.45
@@ -16,14 +16,14 @@ VIN vin_src 0 0
 RVIN vin_src vin 500
 
 * power-down released at trelease, with the controls in the held state throughout
-VPD pd_src 0 pwl(0 {vdd} {trelease} {vdd} {trelease+edge} 0)
+VPD pd_src 0 pwl(0 {vddd} {trelease} {vddd} {trelease+edge} 0)
 XBPD pd_src 0 0 vddd vddd pd sky130_fd_sc_hd__buf_2
-VHELD held 0 {vdd}
+VHELD held 0 {vddd}
 VLOW low 0 0
 VLC latch_clk 0 0
 
 * device under test
-XDUT vdda 0 vin vref iref pd held held low held held latch_clk trip kloslope_analog
+XDUT vdda vddd 0 vin vref iref pd held held low held held latch_clk trip kloslope_analog
 CTRIP trip 0 5f
 
 .tran 2n {trelease+3u} 0 5n

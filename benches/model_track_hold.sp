@@ -8,7 +8,7 @@
 
 * supplies and references
 VDDA vdda 0 {vdd}
-VDDD vddd 0 {vdd}
+VDDD vddd 0 {vddd}
 IREF vdda iref 10u
 RIREF vdda iref 10meg
 VPD pd 0 0
@@ -20,15 +20,23 @@ VRAMP ramp_src 0 pwl(0 0.45 {tstep} 0.45 {tstep+100n} {0.45+ramp_step})
 RRAMP ramp_src ramp 100
 
 * sampling, track off and plate A to ground, as at cycles 32, 33 and 34 of a frame
-VSA sample_src 0 pwl(0 {vdd} {t0} {vdd} {t0+edge} 0)
-VTR track_src 0 pwl(0 {vdd} {t0+tc} {vdd} {t0+tc+edge} 0)
-VHG hold_src 0 pwl(0 0 {t0+2*tc} 0 {t0+2*tc+edge} {vdd})
-XBSA sample_src 0 0 vddd vddd sample sky130_fd_sc_hd__buf_2
-XBTR track_src 0 0 vddd vddd track sky130_fd_sc_hd__buf_2
-XBHG hold_src 0 0 vddd vddd hold sky130_fd_sc_hd__buf_2
-CSA sample 0 20f
-CTR track 0 20f
-CHG hold 0 20f
+VSA sample_src 0 pwl(0 {vddd} {t0} {vddd} {t0+edge} 0)
+VTR track_src 0 pwl(0 {vddd} {t0+tc} {vddd} {t0+tc+edge} 0)
+VHG hold_src 0 pwl(0 0 {t0+2*tc} 0 {t0+2*tc+edge} {vddd})
+XBSA sample_src 0 0 vddd vddd sample_line sky130_fd_sc_hd__buf_2
+XBTR track_src 0 0 vddd vddd track_line sky130_fd_sc_hd__buf_2
+XBHG hold_src 0 0 vddd vddd hold_line sky130_fd_sc_hd__buf_2
+CSA sample_line 0 20f
+CTR track_line 0 20f
+CHG hold_line 0 20f
+
+* to VDDA through the level shifts, as in the macro
+XLSA vdda vddd 0 sample_line sample kloslope_level_shift
+XLTR vdda vddd 0 track_line track kloslope_level_shift
+XLHG vdda vddd 0 hold_line hold kloslope_level_shift
+CSAA sample 0 10f
+CTRA track 0 10f
+CHGA hold 0 10f
 
 * known charge into X, 1 pC, to give Ctotal
 ICHG 0 x pulse(0 {icharge} {tcharge} 1n 1n 100n 1)
@@ -37,7 +45,7 @@ ICHG 0 x pulse(0 {icharge} {tcharge} 1n 1n 100n 1)
 XBIAS vdda 0 iref pd vbn_sink vbn_casc vbp_tail vbp_casc vbp_boost vbn_boost vbp_pre vb kloslope_bias
 XTH vdda 0 vin ramp vb x y track sample hold kloslope_track_hold
 VLC latch_clk 0 0
-XCMP vdda 0 x y latch_clk vbp_pre trip kloslope_comparator
+XCMP vdda 0 x y latch_clk vbp_pre pd trip kloslope_comparator
 CTRIP trip 0 5f
 
 .tran 1n {t0+4000n} 0 2n

@@ -22,14 +22,14 @@ VSA sample 0 {sample_on*vdd}
 VHG hold 0 {hold_on*vdd}
 VLC latch_clk 0 0
 XTH vdda 0 vin ramp vb x y track sample hold kloslope_track_hold
-XCMP vdda 0 x y latch_clk vbp_pre trip kloslope_comparator
+XCMP vdda 0 x y latch_clk vbp_pre pd trip kloslope_comparator
 CTRIP trip 0 5f
 
 * a second comparator with noiseless inputs at VB gives the comparator's own noise and gain
 ECMPP cmp_inp_dc 0 vb 0 1
 VCMPP cmp_inp cmp_inp_dc dc 0 ac {cmp_ac}
 ECMPN cmp_inn 0 vb 0 1
-XCMPN vdda 0 cmp_inp cmp_inn latch_clk vbp_pre trip_own kloslope_comparator
+XCMPN vdda 0 cmp_inp cmp_inn latch_clk vbp_pre pd trip_own kloslope_comparator
 CTRIPN trip_own 0 5f
 
 * X and Y float in the hold state. These hold their operating points against the switch leakage at ff_hot

@@ -25,7 +25,7 @@ VHG hold 0 {vdd}
 VIN vin 0 0
 VLC latch_clk 0 0
 XTH vdda 0 vin ramp vb x y track sample hold kloslope_track_hold
-XCMP vdda 0 x y latch_clk vbp_pre trip kloslope_comparator
+XCMP vdda 0 x y latch_clk vbp_pre pd trip kloslope_comparator
 CTRIP trip 0 5f
 
 * open-loop copy at mid-ramp, fed back at DC through a choke and 0.35 V, held at AC by a large capacitor

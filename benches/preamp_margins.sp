@@ -11,7 +11,7 @@ XBIAS vdda 0 iref pd vbn_sink vbn_casc vbp_tail vbp_casc vbp_boost vbn_boost vbp
 
 * preamp with both inputs on VB, latch idle
 VLC latch_clk 0 0
-XPRE vdda 0 vb vb prep pren vbp_pre kloslope_preamp
+XPRE vdda 0 vb vb prep pren vbp_pre pd kloslope_preamp
 XLATCH vdda 0 prep pren latch_clk trip kloslope_latch
 CTRIP trip 0 5f
 

@@ -6,6 +6,7 @@
 .include ../cells/kloslope_track_hold.spice
 .include ../cells/kloslope_preamp.spice
 .include ../cells/kloslope_latch.spice
+.include ../cells/kloslope_level_shift.spice
 
 .param vdd=1.8 tc=5n t0=1u per={1111*tc} edge=100p vin_low=0 vin_high=0.65
 .param tstart={t0+(2222+80)*tc} ttop={t0+(2222+1103)*tc} tprev={t0+(1111+80)*tc}

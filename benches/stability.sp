@@ -22,7 +22,7 @@ VHG hold 0 {vdd}
 VIN vin 0 0
 VLC latch_clk 0 0
 XTH vdda 0 vin ramp vb x y track sample hold kloslope_track_hold
-XCMP vdda 0 x y latch_clk vbp_pre trip kloslope_comparator
+XCMP vdda 0 x y latch_clk vbp_pre pd trip kloslope_comparator
 CTRIP trip 0 5f
 
 .ac dec 20 1k 1g

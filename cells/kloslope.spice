@@ -3,7 +3,7 @@
 + CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 CODE8 CODE9 VALID OVR READY
 
 * analog blocks
-XANA VDDA VSS VIN VREF IREF pd_buf track sample hold_gnd ramp_rst boost latch_clk trip kloslope_analog
+XANA VDDA VDDD VSS VIN VREF IREF pd_buf track sample hold_gnd ramp_rst boost latch_clk trip kloslope_analog
 
 * power-down pin to the bias generator
 XBPD PD VSS VSS VDDD VDDD pd_buf sky130_fd_sc_hd__buf_2
@@ -23,7 +23,7 @@ XBLC latch_clk_ctl VSS VSS VDDD VDDD latch_clk sky130_fd_sc_hd__buf_4
 * Every bridge delay is set here: inputs switch 10 ps after their threshold,
 * outputs leave the controller 20 ps after the clock and ramp in 100 ps.
 .model kloslope_to_logic adc_bridge in_low=0.7 in_high=1.1 rise_delay=10p fall_delay=10p
-.model kloslope_to_line dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=100p t_fall=100p
+.model kloslope_to_line dac_bridge out_low=0 out_high={vddd} out_undef={vddd/2} input_load=1f t_rise=100p t_fall=100p
 .model kloslope_ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/ctrl/kloslope_ctrl.vvp"] delay=20p
 AIN [trip_buf PD RST_N CLK] [trip_d pd_d rst_n_d clk_d] kloslope_to_logic
 ACTRL [trip_d pd_d rst_n_d clk_d]

@@ -1,9 +1,16 @@
 * kloslope comparator preamplifier
 
-.subckt kloslope_preamp VDDA VSS INP INN OUTP OUTN VBP
+.subckt kloslope_preamp VDDA VSS INP INN OUTP OUTN VBP PD
+
+* Pull both bias diodes off in power-down
+* Without these, nbias and tbias fell through their own diodes for microseconds, and the tails conducted meanwhile.
+xi1 pdb PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum inverter, drives one gate
+xi2 pdb PD VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ L=0.25 because a PMOS at L=0.15 leaks 175 nA/um at ff_hot
+xdn nbias PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pull only
+xdp tbias pdb VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pull only; L=0.25 keeps its leakage out of the tail line while active
 
 * Derive the NMOS bias
-xbu nbias VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit of the bias diode, 10 uA
+xbu nbias VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=15.2 l=1 ad=4.41 as=4.41 pd=31 ps=31 $ 0.95 of the bias diode, 10 uA: that diode now sits at a low drain voltage behind its cascode, and a full unit here ran 3 to 7% high
 xbd nbias nbias VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ Vdsat 0.06 to 0.10 V, so the stage 2 tail keeps its margin at ff_hot with stage 1 sitting lower
 
 * Bias the stage 1 tail from a wide diode

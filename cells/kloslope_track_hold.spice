@@ -1,13 +1,10 @@
 * kloslope_track_hold: bottom-plate sampling onto X and Y
 .subckt kloslope_track_hold VDDA VSS VIN RAMP VB X Y TRACK SAMPLE HOLD_GND
 
-* track inverter
-XMI1 trackb TRACK VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
-XMI2 trackb TRACK VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum inverter
-
-* input gate onto plate A
+* input switch onto plate A
+* The switch is an NMOS alone. A PMOS beside it, with its well on VDDA, stays below threshold over the
+* 0 to 0.69 V input, carrying at most 6% of the current at 0.69 V and 125 C and nothing at ss_cold.
 XMTN VIN TRACK plate VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ carries the span alone at ss_cold (0.19 V overdrive at 0.69 V)
-XMTP VIN trackb plate VDDA sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ helps only near the top of the range at ff_hot
 XMG plate HOLD_GND VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ grounds plate A, 2 ns with Cs
 
 * sampling switches to VB
