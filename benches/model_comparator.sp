@@ -34,7 +34,7 @@ XLS vdda vddd 0 clock_buf latch_clk kloslope_level_shift
 CLC latch_clk 0 10f $ estimate: shifter to the latch
 
 * comparator, with TRIP into the kit buffer that feeds the controller
-XCMP vdda 0 inp inn latch_clk vbp_pre trip kloslope_comparator
+XCMP vdda 0 inp inn latch_clk vbp_pre pd trip kloslope_comparator
 CTRIP trip 0 10f $ estimate: comparator to the buffer, as in the macro
 XBTRIP trip 0 0 vddd vddd trip_buf sky130_fd_sc_hd__buf_2
 CTB trip_buf 0 5f $ estimate: controller input

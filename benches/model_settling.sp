@@ -23,7 +23,7 @@ VLOW low 0 0
 VLC latch_clk 0 0
 
 * device under test
-XDUT vdda 0 vin vref iref pd held held low held held latch_clk trip kloslope_analog
+XDUT vdda vddd 0 vin vref iref pd held held low held held latch_clk trip kloslope_analog
 CTRIP trip 0 5f
 
 .tran 2n {trelease+3u} 0 5n

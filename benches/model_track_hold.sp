@@ -34,6 +34,9 @@ CHG hold_buf 0 20f
 XLSSA vdda vddd 0 sample_buf sample kloslope_level_shift
 XLSTR vdda vddd 0 track_buf track kloslope_level_shift
 XLSHG vdda vddd 0 hold_buf hold kloslope_level_shift
+CSAA sample 0 10f
+CTRA track 0 10f
+CHGA hold 0 10f
 
 * known charge into X, 1 pC, to give Ctotal
 ICHG 0 x pulse(0 {icharge} {tcharge} 1n 1n 100n 1)
@@ -42,7 +45,7 @@ ICHG 0 x pulse(0 {icharge} {tcharge} 1n 1n 100n 1)
 XBIAS vdda 0 iref pd vbn_sink vbn_casc vbp_tail vbp_casc vbp_boost vbn_boost vbp_pre vb kloslope_bias
 XTH vdda 0 vin ramp vb x y track sample hold kloslope_track_hold
 VLC latch_clk 0 0
-XCMP vdda 0 x y latch_clk vbp_pre trip kloslope_comparator
+XCMP vdda 0 x y latch_clk vbp_pre pd trip kloslope_comparator
 CTRIP trip 0 5f
 
 .tran 1n {t0+4000n} 0 2n
