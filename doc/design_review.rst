@@ -208,8 +208,102 @@ After the first transistor cut the whole landing was read again (netlists, bench
      - The ramp now starts at cycle 56, 24 counts ahead of count 0, and sampling, plate A and BOOST move two cycles earlier: SAMPLE falls at 30, TRACK at 31, HOLD_GND rises at 32 and BOOST falls at 48. In the ramp bench the start is then within 0.22 LSB of the ramp's line at cycle 70 at fs_hot_highrc and within 0.1 LSB at the other corners. Three limits set the frame. BOOST must stay on 16 cycles after plate A is grounded: with 14 the ramp after a full input step started 0.09 mV higher at fs_hot_highrc, with 10 up to 0.71 mV, against 0.1 mV for the row. The ramp must start at least 8 cycles after BOOST falls: with 6 that shift was 0.19 mV. The first code after an overrange frame needs the sampling edge at cycle 30 or later at fs_hot_highrc (R37). Codes fall by 8, so the macro bench's inputs moved up by 2.9 mV, which keeps the lowest code above 0 at ss_cold.
      - inl and dnl at every corner, ramp_start_shift, code_steps
    * - R37
-     - After an overrange frame the preamp recovers from its negative saturation slowly at fs_hot_highrc, and its output still slews at the sampling edge. Through the input pair's gate-drain capacitance and the on-resistance of Sb this leaves X 0.39 mV above Y when SAMPLE falls. With sampling at cycle 28 the first code after the overrange frame read 27 where the same input read 30 after an in-range frame, and code_steps was 3.17 LSB.
+     - After an overrange frame the first code read one to two counts low at fs_hot_highrc. With sampling at cycle 28 it read 27 where the same input read 30 after an in-range frame, and code_steps was 3.17 LSB. This was put on the preamp's slow recovery from its negative saturation, with X 0.39 mV above Y when SAMPLE fell.
      - major
-     - Sampling moved back to cycle 30, where the first code reads 31 against about 32 and code_steps is 1.58 LSB at fs_hot_highrc. The rest is a memory of one frame that is recorded in the datasheet. An equalizing switch across the preamp outputs while SAMPLE is high would remove it, and has not been built.
+     - Sampling moved back to cycle 30, where the first code read 31 against about 32 and code_steps was 1.58 LSB at fs_hot_highrc. The cause was later found in the reset, not the preamp (R40).
      - code_steps (its first measured frame follows an overrange frame)
 
+Third review
+------------
+
+The signed-off macro was read again by three reviewers (the circuits and the layout, the model and the agreement bench, the benches and the sign-off evidence), with runs in scratch copies of the project's cells and benches. Four figures did not measure what their rows claim, and one case inside the supply range failed. The lock then gave every corner its own controller supply, vddd (1.71 V at ss_cold and ff_hot, 1.89 V at fs_hot_highrc), and the limits of the comparator and the track-and-hold for when they are drawn. Figures below name their runs. "Clean-clone run" is the CI run recorded in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 32 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R38
+     - The model bench took the comparator's delay from the ramp source's crossing, behind 200 Ohm and 17 pF at the inputs, which added 3.4 ns (0.7 count) at every corner. The latch delay was typed in as 1.5 ns.
+     - serious
+     - The delay is read from the comparator's own input crossing (35.4 to 38.4 ns at tt, 3.7 ns less). The latch delay comes from a latch pass at each ramp rate, with CLK driven as in the macro (kit buffer on VDDD, level shifter) and TRIP read after the kit buffer that feeds the controller: 0.91 ns at tt, 1.16 ns at ss_cold, 0.82 ns at ff_hot, 1.19 ns at fs_hot_highrc.
+     - model bench, agreement
+   * - R39
+     - The agreement bench replaced the macro bench's overrange frame 0 with an in-range frame, so it did not compare the row's own codes. Against the macro row's codes at fs_hot_highrc the model was 2 LSB off.
+     - serious
+     - The agreement runs benches/macro.sp as it is (0.75 V, then 16.0, 31.539 and 47.078 mV) and the model converts the same sequence, overrange frame first. Both code lists and the largest difference are printed at every corner.
+     - model_agreement
+   * - R40
+     - After an overrange frame RAMP was still 0.15 mV low at the sampling edge at fs_hot_highrc, and 16 mV read 31 where it read 32 after in-range frames. SAMPLE pulls X up from below VB, and the kick through Cr delays the reset.
+     - serious
+     - The reset assist switch is twice as wide (8 um by 1 um, about 0.75 kOhm). In a scratch deck on the ramp rig at fs_hot_highrc, RAMP, X against Y and plate A at the sampling edge moved from 34, 25 and 21 uV to 15, 6 and 10 uV between the frame after an overrange frame and the frame after an in-range one. Starting the reset three cycles after SAMPLE made it worse, because the OTA absorbs the kick slowly while it ramps. The first code after an overrange frame now equals the in-range code of the same input (memory bench).
+     - memory bench at every corner, macro bench, model_agreement
+   * - R41
+     - The preamp's bias diodes and VB had no power-down pull, so the power-down current at ff_hot fell from 2.11 to 1.27 uA between 3 and 12 us after PD.
+     - serious
+     - The preamp has a PD port and pulls nbias to VSS and tbias to VDDA. VB is pulled to VSS, which keeps the junctions on X and Y reverse-biased. The powerdown bench reads both cases (reference current on, then off) in one transient, each in two windows 1 us apart.
+     - powerdown_current, powerdown_current_iref_on, powerdown_settled
+   * - R42
+     - With VDDD at 1.71 V and VDDA at 1.89 V the control lines left PMOS gates on VDDA partly on, and the power-down current at ff_hot was 8.05 uA.
+     - serious
+     - Every control line passes a level shifter (kloslope_level_shift) inside the analog top before any VDDA gate. It switches both ways with VDDD down to 1.1 V at -40 C and VDDA 1.89 V, and draws under 1 nA when static at ff_hot. The latch clock's added delay (125 to 179 ps on the rising edge, printed by the powerdown bench) is inside the latch delay that the model takes from its run (R38). The PD inverter and every PMOS pull moved to L=0.25, since at L=0.15 a PMOS leaks 175 nA/um at ff_hot.
+     - powerdown_current at ff_hot with VDDD 1.71 V, every whole-macro bench
+   * - R43
+     - The noise bench integrated the ramp band from 19.8 kHz, twice its stated edge, with T = 5.12 us where the ramp runs 5.24 us.
+     - serious
+     - The edge is written once as 1/(2 pi^2 T), with T from the reset release (cycle 56) to count 1023 (cycle 1103) taken from the frame table: 9.68 kHz. The noise figure rose by 2.5 to 4.3 uV.
+     - noise, noise_stretch
+   * - R44
+     - The ramp measure passed a flat or falling ramp.
+     - serious
+     - It fails on a slope that is not positive and on a span outside 0.336 to 0.717 V over 1024 counts, the spread of VREF/(R Cint) over the kit's resistor and MIM corners and temperature, widened for the wiring across Cint.
+     - tests of the measure with a flat and a falling ramp
+   * - R45
+     - The wake-up measure passed when both frames read the same wrong code.
+     - minor
+     - The settled code must lie within the code that the input, the lead-in and the ramp's own slope give, plus the preamp delay (30 to 50 ns) and 4 mV of offset.
+     - tests of the measure, wakeup
+   * - R46
+     - The model drew its comparator noise afresh at every latch edge, though the preamp correlates it over about eight edges. A failed measure kept its value from the pass before.
+     - minor
+     - The noise is filtered with the preamp's time constant (noise_tau, 25 to 37 ns, from an AC run of the block), at the rms that the noise bench gives. Every measure of the comparator deck is cleared before its pass and checked after it, and a failed one stops the bench.
+     - model bench and its tests
+   * - R47
+     - The track-and-hold's PMOS never conducted over the input range, unlike its comment. The VREF pin's load was not in the pin table. The bias generator's margins were printed nowhere, and only its tail branch was cascoded.
+     - minor
+     - The PMOS carried at most 5.6% of the input gate's current, at 0.69 V and 125 C, and none at ss_cold, so it and its inverter were removed. The pin table gives VREF's peak currents, charge per frame and power-down current. Both reference mirrors have input cascodes and seven outputs are cascoded. Four stay plain for lack of headroom, each with its reason in the cell. The bias_margins bench prints every mirror and cascode margin at every corner.
+     - design figures (bias_margin), power bench (VREF figures)
+   * - R48
+     - The frame's cycles were typed into about ten files.
+     - minor
+     - benches/frame.inc holds them. The decks, the measure windows, the noise band and the model bench read it, and a unit test holds the controller's and its testbench's parameters to it.
+     - tests/test_frame_table.py
+   * - R49
+     - With 5 kOhm in series with VIN, 16 mV read 19 after a frame that read 960 and 10 after a frame that read 19 at tt. X's pull back to VB at cycle 1104 kicked plate A through Cs.
+     - serious
+     - SAMPLE rises one cycle after the decision, while plate A is still grounded, so X is at VB before plate A is released in every frame that decides. After an overrange frame X is still pulled up at cycle 1104, which sets the largest source impedance to 1 kOhm (R50). The datasheet gives the input's equivalent circuit and the tracking error against the source impedance at every corner.
+     - memory bench at 1 kOhm (an overrange frame, a high code and a low one before the same low input), tracking bench, ramp_sample_shift
+   * - R50
+     - R49 and R40 share the window from cycle 1104 to the sampling edge. Holding plate A at VSS until X is back at VB costs tracking time, and a later TRACK step kicks RAMP closer to the sampling edge.
+     - serious
+     - The early SAMPLE costs no tracking time, and TRACK still rises at 1105. Only an overrange frame kicks plate A. With 2.9 kOhm that kick left plate A 1.0 mV high at fs_hot_highrc, and with 1 kOhm 20 uV (scratch deck on the ramp rig), so 1 kOhm is the datasheet's figure. RAMP at the sampling edge with the full input against none is a row of its own.
+     - ramp_sample_shift, memory bench
+   * - R52
+     - The three work orders would add 50 to 90 CPU-minutes to a CI at 159 of 180.
+     - serious
+     - Both power-down cases share one transient. The README gives the CPU-minutes of every bench from the clean-clone run.
+     - README
+   * - R55
+     - A level shift on the latch clock moves its charge onto VDDA, and a cascoded bias adds more.
+     - minor
+     - Active power is reported against its row after the repairs.
+     - active_power
+   * - R56
+     - The bench sources of CLK, RST_N and PD swung to vdd, so a pin wired into a VDDA gate without a level shift would pass.
+     - minor
+     - The pin sources, the kit buffers and the bridges take vddd, and the crossings configuration puts vddd at the far end of the supply range from VDDA.
+     - every whole-macro bench
