@@ -1,7 +1,13 @@
 * kloslope noise bench: .noise of each block, referred to the input and summed in quadrature
 .include ../cells/kloslope_comparator.spice
+.include frame.inc
 
 .param vdd=1.8 track_on=1 sample_on=1 hold_on=0 vref_ac=0 cmp_ac=0 ctotal_over_cs=2
+
+* ramp band from 1/(2 pi^2 T), T from the reset release to count 1023
+.param tc=5n ramp_time={(cycle_count_start+1023-cycle_ramp_start)*tc}
+.param ramp_band_low={1/(2*3.14159265*3.14159265*ramp_time)}
+.csparam ramp_band_low={ramp_band_low}
 
 * supplies and references
 VDDA vdda 0 {vdd}
@@ -32,8 +38,8 @@ ECMPN cmp_inn 0 vb 0 1
 XCMPN vdda 0 cmp_inp cmp_inn latch_clk vbp_pre trip_own kloslope_comparator
 CTRIPN trip_own 0 5f
 
-* X and Y float in the hold state. These hold their operating points against the switch leakage at ff_hot
-* and load X and Y by under 5% at 19.8 kHz, the lowest frequency in the ramp band.
+* X and Y float in the hold state. These hold their operating points against the switch leakage at ff_hot,
+* with a corner near 1 kHz against the 16 pF on X, a decade below the ramp band.
 RXDC x vb 10meg
 RYDC y vb 10meg
 
@@ -74,8 +80,8 @@ noise v(ramp) vin dec 20 1 10g
 let result = onoise_total
 set ramp_sampled = "$&result"
 
-* comparator's own noise from 1/(2 pi^2 T), T = 5.12 us of ramp, and its gain
-noise v(xcmpn.prep,xcmpn.pren) vin dec 20 19.8k 10g
+* comparator's own noise over the ramp band, and its gain
+noise v(xcmpn.prep,xcmpn.pren) vin dec 20 $&ramp_band_low 10g
 let result = onoise_total
 set preamp_out = "$&result"
 alterparam cmp_ac=1
@@ -103,8 +109,8 @@ alterparam choke_r=1
 
 reset
 
-* the preamp output from 1/(2 pi^2 T), T = 5.12 us of ramp: RAMP as the decision sees it, with the preamp's own noise
-noise v(xcmp.prep,xcmp.pren) vin dec 20 19.8k 10g
+* the preamp output over the ramp band: RAMP as the decision sees it, with the preamp's own noise
+noise v(xcmp.prep,xcmp.pren) vin dec 20 $&ramp_band_low 10g
 let result = onoise_total
 set ramp_decision = "$&result"
 
@@ -119,7 +125,7 @@ let comparator_uv = ctotal_over_cs*$preamp_out/preamp_gain*1e6
 let ramp_band_uv = sqrt(decision_uv^2 - comparator_uv^2)
 let integrator_uv = sqrt(ramp_sampled_uv^2 + release_uv^2 + ramp_band_uv^2)
 let total_uv = sqrt(sampling_uv^2 + integrator_uv^2 + comparator_uv^2)
-print ctotal_over_cs preamp_gain ramp_sampled_uv release_uv ramp_band_uv
+print ramp_band_low ctotal_over_cs preamp_gain ramp_sampled_uv release_uv ramp_band_uv
 print sampling_uv integrator_uv comparator_uv total_uv
 .endc
 .end
