@@ -10,6 +10,27 @@ import numpy as np
 
 LOW_CODES = 128
 
+# Ramp span
+# The span is VREF counts period / (R Cint), with 0.45 V, 461 kOhm and 10 pF by design, moved by the
+# kit's corners (res_high_po sheet -14.8% to +13.8%, MIM -11.5% to +12.1%) and by the resistor's
+# temperature coefficient (-2.9% at -40 C, +6.1% at 125 C, against 27 C). The range is widened by 10%
+# below for the wiring across Cint (0.45 pF in the extracted core) and the OTA's finite gain, and by 5%
+# above, so that it holds 0.336 to 0.717 V over 1024 counts of 5 ns.
+RAMP_VREF = 0.45
+RAMP_RESISTOR = 461e3
+RAMP_CINT = 10e-12
+RC_FASTEST = (1 - 0.148) * (1 - 0.115) * 0.971
+RC_SLOWEST = (1 + 0.138) * (1 + 0.121) * 1.061
+SPAN_WIDENING = (1.10, 1.05)
+
+# Settled code
+# A code is (VIN - lead-in) / slope, plus the preamp's delay (32.9 to 48.2 ns at the four corners)
+# and the comparator and sampling offset (-0.48 to -1.06 mV at the corners, sigma 1.34 mV in mismatch
+# at tt). The settled code must lie within the delay from 30 to 50 ns, one count of quantization and
+# an offset of 4 mV either way.
+PREAMP_DELAY = (30e-9, 50e-9)
+CODE_OFFSET = 4e-3
+
 
 class MeasureError(Exception):
     pass
@@ -102,6 +123,81 @@ def finite(text):
     return value
 
 
+def positive(text):
+    value = finite(text)
+    if value <= 0:
+        raise ValueError(text)
+    return value
+
+
+# Frame table
+
+PARAM_ITEM = re.compile(r"\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
+
+
+def frame_table(path):
+    """Cycles of a frame table of '.param name=cycles' lines and '*' comments."""
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasureError(f"cannot read {path}: {error}") from None
+    cycles = {}
+    for number, line in enumerate(lines, 1):
+        text = line.strip()
+        if not text or text.startswith("*"):
+            continue
+        keyword, rest = (text.split(None, 1) + [""])[:2]
+        if keyword.lower() != ".param" or not rest.strip():
+            raise MeasureError(f"{path}: line {number} is neither a comment nor a .param line")
+
+        # Read every name=cycles on the line, and nothing else
+        position = 0
+        for match in PARAM_ITEM.finditer(rest):
+            if match.start() != position:
+                break
+            position = match.end()
+            name, value = match[1].lower(), match[2]
+            if not value.isdigit():
+                raise MeasureError(f"{path}: line {number}: {name} is {value!r}, not a whole number of cycles")
+            if name in cycles:
+                raise MeasureError(f"{path}: line {number}: {name} is given twice")
+            cycles[name] = int(value)
+        if position == 0 or rest[position:].strip():
+            raise MeasureError(f"{path}: line {number} is not a list of name=cycles")
+    if not cycles:
+        raise MeasureError(f"{path}: no cycles")
+    return cycles
+
+
+class Frames:
+    """Times of frame cycles, from a frame table and a deck's frame 0."""
+
+    def __init__(self, args):
+        self.path = args.frame_table
+        self.cycles = frame_table(self.path)
+        self.t0 = args.t0
+        self.period = args.period
+        self.length = self.cycle("frame_cycles")
+        if self.length <= 0:
+            raise MeasureError(f"{self.path}: frame_cycles must be positive")
+
+    def cycle(self, name):
+        if name not in self.cycles:
+            raise MeasureError(f"{self.path} has no {name}")
+        return self.cycles[name]
+
+    def time(self, frame, name):
+        return self.t0 + (frame * self.length + self.cycle(name)) * self.period
+
+
+def value_at(table, column, when):
+    time = table.scale
+    if not time[0] <= when <= time[-1]:
+        raise MeasureError(f"{column} at {when:.6g} s is outside the data ({time[0]:.6g} to {time[-1]:.6g} s)")
+    return float(np.interp(when, time, table.column(column)))
+
+
 # Ramp fit
 
 def ramp_samples(table, column, start, period, counts):
@@ -123,6 +219,11 @@ def ramp_samples(table, column, start, period, counts):
     return np.interp(times, time, voltage)
 
 
+def frame_ramp(table, column, frames, frame, counts):
+    """The ramp at every count of one frame, from count 0."""
+    return ramp_samples(table, column, frames.time(frame, "cycle_count_start"), frames.period, counts)
+
+
 def fit_line(samples):
     """Least-squares line against the count: slope in V per count and residuals."""
     centred = np.arange(len(samples)) - (len(samples) - 1) / 2
@@ -131,16 +232,46 @@ def fit_line(samples):
     return slope, level - slope * centred
 
 
+def span_range(period, counts):
+    nominal = RAMP_VREF * counts * period / (RAMP_RESISTOR * RAMP_CINT)
+    return nominal / RC_SLOWEST / SPAN_WIDENING[0], nominal / RC_FASTEST * SPAN_WIDENING[1]
+
+
+def rising_slope(samples, column):
+    slope, residuals = fit_line(samples)
+    if not slope > 0:
+        raise MeasureError(f"{column} does not rise (slope {slope * 1e3:.6g} mV per count)")
+    return slope, residuals
+
+
 def ramp(args):
     table = Table(args.file)
-    samples = ramp_samples(table, args.column, args.start, args.period, args.counts)
-    slope, residuals = fit_line(samples)
-    note(f"ramp: {args.counts} counts of {args.column} from {args.start:.6g} s, "
+    frames = Frames(args)
+    if args.frame < 1:
+        raise MeasureError("the ramp frame needs a frame before it")
+    samples = frame_ramp(table, args.column, frames, args.frame, args.counts)
+    slope, residuals = rising_slope(samples, args.column)
+    note(f"ramp: {args.counts} counts of {args.column} in frame {args.frame}, "
          f"{samples[0]:.6g} V to {samples[-1]:.6g} V")
+
+    # Check the span
+    span = slope * args.counts
+    low, high = span_range(frames.period, args.counts)
+    if not low <= span <= high:
+        raise MeasureError(f"{args.column} spans {span:.4g} V in {args.counts} counts, outside {low:.3f} to {high:.3f} V")
+
+    # Compare the sampling edges of this frame and the one before
+    levels = [value_at(table, args.column, frames.time(frame, "cycle_sample_off"))
+              for frame in (args.frame - 1, args.frame)]
+    shift = abs(levels[1] - levels[0])
+    note(f"ramp: {levels[0]:.6g} V and {levels[1]:.6g} V at the sampling edges of frames "
+         f"{args.frame - 1} and {args.frame}")
     return [
         ("deviation_mv", np.max(np.abs(residuals)) * 1e3),
         ("slope_mv_per_count", slope * 1e3),
-        ("span_v", slope * args.counts),
+        ("span_v", span),
+        ("sample_shift_mv", shift * 1e3),
+        ("sample_shift_lsb", shift / slope),
     ]
 
 
@@ -186,16 +317,32 @@ def read_strobes(table, args):
 
 
 def wakeup(args):
-    strobes = read_strobes(Table(args.file), args)
+    table = Table(args.file)
+    strobes = read_strobes(table, args)
     if len(strobes) != 3:
         raise MeasureError(f"expected 3 frames (first, settled, after wake-up), found {len(strobes)}")
     for frame, (code, over) in enumerate(strobes):
         if over:
             raise MeasureError(f"frame {frame} is an overrange frame (code {code})")
     settled, first = strobes[1][0], strobes[2][0]
+
+    # Predict the settled code from the input and the ramp of its own frame
+    frames = Frames(args)
+    samples = frame_ramp(table, args.ramp_column, frames, 1, args.counts)
+    slope, _ = rising_slope(samples, args.ramp_column)
+    lead_in = samples[0] - value_at(table, args.ramp_column, frames.time(1, "cycle_sample_off"))
+    ideal = (args.vin - lead_in) / slope
+    low = ideal + PREAMP_DELAY[0] / frames.period - CODE_OFFSET / slope
+    high = ideal + PREAMP_DELAY[1] / frames.period + 1 + CODE_OFFSET / slope
+    note(f"wakeup: lead-in {lead_in * 1e3:.4g} mV, slope {slope * 1e3:.4g} mV per count, "
+         f"settled code expected from {low:.1f} to {high:.1f}")
+    if not low <= settled <= high:
+        raise MeasureError(f"settled code {settled} is outside {low:.1f} to {high:.1f}, "
+                           f"from {args.vin * 1e3:.4g} mV and the ramp")
     return [
         ("settled_code", settled),
         ("first_code", first),
+        ("settled_excess_counts", settled - ideal),
         ("code_error_lsb", abs(first - settled)),
     ]
 
@@ -219,10 +366,8 @@ def steps(args):
             raise MeasureError(f"frame {frame} reads code {code}, ovr {over}, outside codes 1 to {LOW_CODES - 1}")
 
     # Fit the ramp
-    samples = ramp_samples(table, args.ramp_column, args.start, args.period, args.counts)
-    slope, _ = fit_line(samples)
-    if slope <= 0:
-        raise MeasureError(f"{args.ramp_column} does not rise (slope {slope * 1e3:.6g} mV per count)")
+    samples = frame_ramp(table, args.ramp_column, Frames(args), args.frame, args.counts)
+    slope, _ = rising_slope(samples, args.ramp_column)
 
     # Compare code steps with the ramp slope
     worst = 0.0
@@ -280,9 +425,10 @@ def build_parser():
     commands = parser.add_subparsers(dest="command", required=True)
 
     def ramp_window(command):
-        command.add_argument("--start", type=finite, required=True, help="time of count 0 in s")
-        command.add_argument("--period", type=finite, required=True, help="count period in s")
-        command.add_argument("--counts", type=int, required=True, help="number of counts")
+        command.add_argument("--frame-table", required=True, help="frame cycles as .param lines")
+        command.add_argument("--t0", type=finite, required=True, help="start of frame 0 in s")
+        command.add_argument("--period", type=positive, required=True, help="count period in s")
+        command.add_argument("--counts", type=int, required=True, help="number of counts, from count 0")
 
     def code_columns(command):
         command.add_argument("--bits", required=True, help="bit columns, LSB first, comma-separated")
@@ -290,16 +436,22 @@ def build_parser():
         command.add_argument("--ovr", required=True, help="overrange column")
         command.add_argument("--threshold", type=finite, required=True, help="logic threshold in V")
 
-    command = commands.add_parser("ramp", help="best-fit deviation and slope of a ramp")
+    command = commands.add_parser(
+        "ramp", help="best-fit deviation, slope and span of a ramp, and its shift at the sampling edge against the frame before")
     command.add_argument("file")
     command.add_argument("--column", required=True)
+    command.add_argument("--frame", type=int, required=True, help="frame of the ramp, after one that samples no input")
     ramp_window(command)
     command.set_defaults(run=ramp)
 
     command = commands.add_parser(
-        "wakeup", help="code of the first frame after wake-up against the settled frame before power-down")
+        "wakeup", help="code of the first frame after wake-up against the settled frame 1 before power-down, "
+        "which is checked against the input and its ramp")
     command.add_argument("file")
     code_columns(command)
+    command.add_argument("--vin", type=finite, required=True, help="input in V")
+    command.add_argument("--ramp-column", required=True)
+    ramp_window(command)
     command.set_defaults(run=wakeup)
 
     command = commands.add_parser(
@@ -308,6 +460,7 @@ def build_parser():
     code_columns(command)
     command.add_argument("--vin", required=True, help="three inputs in V, in the order applied")
     command.add_argument("--ramp-column", required=True)
+    command.add_argument("--frame", type=int, required=True, help="frame whose ramp gives the slope")
     ramp_window(command)
     command.set_defaults(run=steps)
 

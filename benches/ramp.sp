@@ -7,14 +7,16 @@
 .include ../cells/kloslope_preamp.spice
 .include ../cells/kloslope_latch.spice
 
-.param vdd=1.8 tc=5n t0=1u per={1111*tc} edge=100p vin_low=0 vin_high=0.65
-.param tstart={t0+(2222+80)*tc} ttop={t0+(2222+1103)*tc} tprev={t0+(1111+80)*tc}
+.include frame.inc
+.param vdd=1.8 tc=5n t0=1u per={frame_cycles*tc} edge=100p vin_low=0 vin_high=0.65
+.param tstart={t0+(2*frame_cycles+cycle_count_start)*tc} tprev={tstart-per}
+.param ttop={tstart+1023*tc}
 .csparam tstart={tstart} ttop={ttop} tprev={tprev}
 
 .include frame_rig.inc
 
 * input: steps from vin_low to vin_high during the ramp of frame 1
-VIN vin_src 0 pwl(0 {vin_low} {t0+(1111+1000)*tc} {vin_low} {t0+(1111+1000)*tc+1n} {vin_high})
+VIN vin_src 0 pwl(0 {vin_low} {t0+(frame_cycles+1000)*tc} {vin_low} {t0+(frame_cycles+1000)*tc+1n} {vin_high})
 RVIN vin_src vin 500
 
 .tran 1n {ttop+20n} 0 1n

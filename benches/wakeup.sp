@@ -16,12 +16,12 @@ RVIN vin_src vin 500
 * KLU is used for speed here, since the deck runs no .noise.
 .option klu
 .tran 0.1n {tpd+tdown+(402+300)*tc} 0 1n
-.save v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(valid) v(ovr) v(ready)
+.save v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(valid) v(ovr) v(ready) v(xdut.xana.ramp)
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 run
-wrdata wakeup.txt v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(valid) v(ovr)
+wrdata wakeup.txt v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(valid) v(ovr) v(xdut.xana.ramp)
 .endc
 .end

@@ -16,7 +16,30 @@ START = 1.3e-6
 GRID = PERIOD / 4
 BITS = [f"v(code{index})" for index in range(10)]
 CODE_OPTIONS = ["--bits", ",".join(BITS), "--valid", "v(valid)", "--ovr", "v(ovr)", "--threshold", "0.9"]
-RAMP_WINDOW = ["--start", str(START), "--period", str(PERIOD), "--counts", str(COUNTS)]
+
+# A short frame keeps the files small. Count 0 of frame 2 is at START.
+FRAME_CYCLES = 150
+SAMPLE_OFF = 30
+COUNT_START = 80
+FRAME_TABLE = f"""* test frame table
+.param frame_cycles={FRAME_CYCLES}
+.param cycle_sample_on=140
+.PARAM\tcycle_sample_off={SAMPLE_OFF} cycle_track_off=31
+.param cycle_count_start = {COUNT_START}
+"""
+T0 = START - (2 * FRAME_CYCLES + COUNT_START) * PERIOD
+BENCH_FRAME_TABLE = SCRIPT.parent / "frame.inc"
+
+
+@pytest.fixture(autouse=True)
+def frame_file(tmp_path):
+    path = tmp_path / "frame.inc"
+    path.write_text(FRAME_TABLE)
+    return path
+
+
+def window(path, t0=T0, counts=COUNTS, period=PERIOD):
+    return ["--frame-table", path, f"--t0={t0}", "--period", period, "--counts", counts]
 
 
 def write_table(path, columns):
@@ -67,18 +90,25 @@ QUADRATIC_END = (COUNTS - 1) * (COUNTS - 2) / 6
 CUBIC_END = bow(COUNTS - 1, 0, 1)
 
 
-def ramp_file(path, slope, quadratic=0.0, cubic=0.0, step=GRID, flat=True):
-    """Flat reset level, a ramp over the window, then flat at its top."""
-    time = np.arange(0, START + (COUNTS + 40) * PERIOD, step)
-    count = (time - START) / PERIOD
+def ramp_file(path, slope, quadratic=0.0, cubic=0.0, step=GRID, flat=True, edges=(0.0, 0.0), period=PERIOD):
+    """Flat reset level, a ramp from count 0 of frame 2 at START, then flat at its top. The level
+    at the sampling edges of frames 1 and 2 is moved by edges for four counts around each edge."""
+    t0 = START - (2 * FRAME_CYCLES + COUNT_START) * period
+    sampling = [t0 + (frame * FRAME_CYCLES + SAMPLE_OFF) * period for frame in (1, 2)]
+    time = np.arange(min(0, sampling[0] - 10 * period), START + (COUNTS + 40) * period, step)
+    count = (time - START) / period
     if flat:
         count = np.clip(count, 0, COUNTS - 1)
     voltage = 0.45 + slope * count + bow(count, quadratic, cubic)
+    for edge, shift in zip(sampling, edges):
+        voltage[np.abs(time - edge) < 4 * period] += shift
     return write_table(path, {"time": time, "v(ramp)": voltage, "v(other)": 1.8 - voltage})
 
 
-def run_ramp(path, start=START):
-    return run("ramp", path, "--column", "v(ramp)", f"--start={start}", "--period", PERIOD, "--counts", COUNTS)
+def run_ramp(path, period=PERIOD, frame=2, t0=None):
+    t0 = START - (2 * FRAME_CYCLES + COUNT_START) * period if t0 is None else t0
+    return run("ramp", path, "--column", "v(ramp)", "--frame", frame,
+               *window(path.parent / "frame.inc", t0=t0, period=period))
 
 
 @pytest.mark.parametrize("quadratic_mv, cubic_mv, expected_mv", [
@@ -98,11 +128,65 @@ def test_ramp_deviation(tmp_path, quadratic_mv, cubic_mv, expected_mv):
     assert result.figures["span_v"] == pytest.approx(0.68e-3 * COUNTS, rel=1e-6)
 
 
-def test_ramp_falling_slope_keeps_sign(tmp_path):
-    result = run_ramp(ramp_file(tmp_path / "ramp.dat", -0.5e-3))
+@pytest.mark.parametrize("slope", [0.0, -0.5e-3])
+def test_ramp_flat_or_falling(tmp_path, slope):
+    assert_fails(run_ramp(ramp_file(tmp_path / "ramp.dat", slope)), "does not rise")
+
+
+@pytest.mark.parametrize("span, passes", [
+    (0.330, False),
+    (0.340, True),     # fs_hot_highrc reads 0.350
+    (0.710, True),     # ss_cold reads 0.645
+    (0.725, False),
+    (0.944, False),    # twice tt
+])
+def test_ramp_span_range(tmp_path, span, passes):
+    result = run_ramp(ramp_file(tmp_path / "ramp.dat", span / COUNTS))
+    if passes:
+        assert result.code == 0, result.stderr
+        assert result.figures["span_v"] == pytest.approx(span, rel=1e-6)
+    else:
+        assert_fails(result, "outside 0.336 to 0.717 V")
+
+
+def test_ramp_span_range_follows_period(tmp_path):
+    # a count of 10 ns doubles the range to 0.671 to 1.434 V
+    assert run_ramp(ramp_file(tmp_path / "ramp.dat", 0.8 / COUNTS, period=2 * PERIOD), period=2 * PERIOD).code == 0
+    assert_fails(run_ramp(ramp_file(tmp_path / "ramp.dat", 0.6 / COUNTS, period=2 * PERIOD), period=2 * PERIOD),
+                 "outside 0.671 to 1.434 V")
+
+
+@pytest.mark.parametrize("edges, expected_lsb", [
+    ((0.0, 0.1e-3), 0.2),     # this frame higher
+    ((0.1e-3, 0.0), 0.2),     # and lower
+    ((0.2e-3, -0.05e-3), 0.5),
+    ((0.0, 0.0), 0.0),
+])
+def test_ramp_sample_shift(tmp_path, edges, expected_lsb):
+    result = run_ramp(ramp_file(tmp_path / "ramp.dat", 0.5e-3, edges=edges))
     assert result.code == 0, result.stderr
-    assert result.figures["slope_mv_per_count"] == pytest.approx(-0.5, rel=1e-6)
-    assert result.figures["span_v"] == pytest.approx(-0.512, rel=1e-6)
+    assert result.figures["sample_shift_lsb"] == pytest.approx(expected_lsb, abs=1e-6)
+    assert result.figures["sample_shift_mv"] == pytest.approx(expected_lsb * 0.5, abs=1e-6)
+
+
+def test_ramp_needs_frame_before(tmp_path):
+    assert_fails(run_ramp(ramp_file(tmp_path / "ramp.dat", 0.5e-3), frame=0), "frame before")
+
+
+def test_ramp_bench_frame_table(tmp_path):
+    # count 0 of frame 2 falls on START with the benches' own table too
+    cycles = {}
+    for line in BENCH_FRAME_TABLE.read_text().splitlines():
+        if line.startswith(".param"):
+            name, value = line.split()[1].split("=")
+            cycles[name] = int(value)
+    t0 = START - (2 * cycles["frame_cycles"] + cycles["cycle_count_start"]) * PERIOD
+    time = np.arange(t0, START + (COUNTS + 40) * PERIOD, GRID)
+    count = np.clip((time - START) / PERIOD, -300, COUNTS - 1)
+    path = write_table(tmp_path / "ramp.dat", {"time": time, "v(ramp)": 0.45 + 0.5e-3 * count})
+    result = run("ramp", path, "--column", "v(ramp)", "--frame", 2, *window(BENCH_FRAME_TABLE, t0=t0))
+    assert result.code == 0, result.stderr
+    assert result.figures["slope_mv_per_count"] == pytest.approx(0.5, rel=1e-6)
     assert result.figures["deviation_mv"] < 1e-4
 
 
@@ -113,14 +197,49 @@ def test_ramp_interpolates_between_rows(tmp_path):
     assert result.figures["deviation_mv"] < 1e-4
 
 
-@pytest.mark.parametrize("start", [-PERIOD, START + 60 * PERIOD])
-def test_ramp_window_outside_data(tmp_path, start):
-    assert_fails(run_ramp(ramp_file(tmp_path / "ramp.dat", 0.68e-3), start), "outside the data")
+@pytest.mark.parametrize("shift", [-(2 * FRAME_CYCLES + COUNT_START + 5) * PERIOD, 60 * PERIOD])
+def test_ramp_window_outside_data(tmp_path, shift):
+    assert_fails(run_ramp(ramp_file(tmp_path / "ramp.dat", 0.68e-3), t0=T0 + shift), "outside the data")
+
+
+# Frame table
+
+@pytest.mark.parametrize("text, reason", [
+    (None, "cannot read"),
+    ("", "no cycles"),
+    ("* only a comment\n", "no cycles"),
+    (FRAME_TABLE.replace(".param cycle_count_start", "*.param cycle_count_start"), "has no cycle_count_start"),
+    (FRAME_TABLE.replace(".param frame_cycles=150", ".param frame_cycles=0"), "must be positive"),
+    (FRAME_TABLE.replace("=140", "=14o"), "not a whole number"),
+    (FRAME_TABLE.replace("=140", "={frame_cycles-10}"), "not a whole number"),
+    (FRAME_TABLE.replace("=140", "=140.5"), "not a whole number"),
+    (FRAME_TABLE.replace("=140", "="), "line 3 is not a list"),
+    (FRAME_TABLE.replace("cycle_track_off=31", "cycle_track_off 31"), "line 4 is not a list"),
+    (FRAME_TABLE.replace(".param cycle_sample_on", ".parm cycle_sample_on"), "line 3 is neither"),
+    (FRAME_TABLE.replace(".param cycle_sample_on=140", "cycle_sample_on=140"), "line 3 is neither"),
+    (FRAME_TABLE.replace(".param cycle_sample_on=140", ".param"), "line 3 is neither"),
+    (FRAME_TABLE + ".param cycle_sample_off=31\n", "given twice"),
+    (FRAME_TABLE + "+ cycle_end=1104\n", "line 6 is neither"),
+])
+def test_frame_table_rejects(tmp_path, frame_file, text, reason):
+    if text is None:
+        frame_file.unlink()
+    else:
+        frame_file.write_text(text)
+    assert_fails(run_ramp(ramp_file(tmp_path / "ramp.dat", 0.5e-3)), reason)
+
+
+def test_frame_table_cycles_move_the_window(tmp_path, frame_file):
+    # count 0 ten cycles later puts the bow's ends elsewhere, so the fit sees a step in the data
+    frame_file.write_text(FRAME_TABLE.replace(f"= {COUNT_START}", f"= {COUNT_START + 10}"))
+    result = run_ramp(ramp_file(tmp_path / "ramp.dat", 0.5e-3))
+    assert result.code == 0, result.stderr
+    assert result.figures["deviation_mv"] > 1
 
 
 # Code strobes
 
-def code_columns(strobes, end, ramp_slope=None):
+def code_columns(strobes, end, ramp_slope=None, lead_in=24):
     """Valid pulses of one cycle. Bits and ovr hold the frame's values only inside the
     pulse, one row in from each edge, and their complements elsewhere."""
     rows = round(end / GRID)
@@ -140,20 +259,31 @@ def code_columns(strobes, end, ramp_slope=None):
     for bit, name in enumerate(BITS):
         columns[name] = 1.8 * ((codes >> bit) & 1)
     if ramp_slope is not None:
-        count = np.clip((time - START) / PERIOD, 0, COUNTS - 1)
+        count = np.clip((time - START) / PERIOD, -lead_in, COUNTS - 1)
         columns["v(rampcopy)"] = 0.45 + ramp_slope * count
     return columns
 
 
-def run_wakeup(tmp_path, strobes):
-    path = write_table(tmp_path / "wakeup.dat", code_columns(strobes, 5e-6))
-    return run("wakeup", path, *CODE_OPTIONS)
+# Count 0 of the settled frame 1 is at START, its sampling edge 50 counts before.
+WAKE_T0 = START - (FRAME_CYCLES + COUNT_START) * PERIOD
+WAKE_VIN = 38.4e-3
+WAKE_COUNTS = 1000
+
+
+def wakeup_options(frame_path, vin=WAKE_VIN):
+    return [*CODE_OPTIONS, "--vin", vin, "--ramp-column", "v(rampcopy)",
+            *window(frame_path, t0=WAKE_T0, counts=WAKE_COUNTS)]
+
+
+def run_wakeup(tmp_path, strobes, slope=0.5e-3, lead_in=24, vin=WAKE_VIN):
+    path = write_table(tmp_path / "wakeup.dat", code_columns(strobes, 7e-6, slope, lead_in))
+    return run("wakeup", path, *wakeup_options(tmp_path / "frame.inc", vin))
 
 
 @pytest.mark.parametrize("codes, expected", [
     ((63, 64, 67), 3),      # first conversion above the settled one
     ((63, 67, 64), 3),      # and below it
-    ((700, 5, 5), 0),
+    ((700, 55, 55), 0),
 ])
 def test_wakeup_known_codes(tmp_path, codes, expected):
     result = run_wakeup(tmp_path, [(1e-6, codes[0], 0), (2e-6, codes[1], 0), (4e-6, codes[2], 0)])
@@ -165,11 +295,41 @@ def test_wakeup_known_codes(tmp_path, codes, expected):
 
 
 def test_wakeup_reads_lsb_first(tmp_path):
-    # read MSB first, codes 1 and 2 would be 512 and 256
-    result = run_wakeup(tmp_path, [(1e-6, 7, 0), (2e-6, 1, 0), (4e-6, 2, 0)])
+    # read MSB first, codes 65 and 66 would be 520 and 264
+    result = run_wakeup(tmp_path, [(1e-6, 7, 0), (2e-6, 65, 0), (4e-6, 66, 0)])
     assert result.code == 0, result.stderr
-    assert (result.figures["settled_code"], result.figures["first_code"]) == (1, 2)
+    assert (result.figures["settled_code"], result.figures["first_code"]) == (65, 66)
     assert result.figures["code_error_lsb"] == 1
+
+
+# 38.4 mV at 0.5 mV per count with 24 counts of lead-in is 52.8 counts. The delay adds 6 to 10
+# counts and the quantization 1, and 4 mV of offset 8 counts either way, so 51 to 71 pass.
+@pytest.mark.parametrize("settled, passes", [(50, False), (51, True), (71, True), (72, False)])
+def test_wakeup_settled_code_edges(tmp_path, settled, passes):
+    result = run_wakeup(tmp_path, [(1e-6, 7, 0), (2e-6, settled, 0), (4e-6, settled, 0)])
+    if passes:
+        assert result.code == 0, result.stderr
+        assert result.figures["settled_excess_counts"] == pytest.approx(settled - 52.8, abs=1e-6)
+    else:
+        assert_fails(result, f"settled code {settled} is outside 50.8 to 71.8")
+
+
+@pytest.mark.parametrize("codes", [(0, 0), (1, 1), (30, 30), (120, 120)])
+def test_wakeup_same_wrong_code(tmp_path, codes):
+    # both frames agree, as with TRIP stuck, but not with the input
+    result = run_wakeup(tmp_path, [(1e-6, 7, 0), (2e-6, codes[0], 0), (4e-6, codes[1], 0)])
+    assert_fails(result, f"settled code {codes[0]} is outside")
+
+
+@pytest.mark.parametrize("options, reason", [
+    ({"slope": 1e-3}, "outside 16.4 to 29.4"),          # twice the slope
+    ({"lead_in": 0}, "outside 74.8 to 95.8"),           # no lead-in
+    ({"vin": 2 * WAKE_VIN}, "outside 127.6 to 148.6"),
+    ({"slope": 0.0}, "does not rise"),
+    ({"slope": -0.5e-3}, "does not rise"),
+])
+def test_wakeup_prediction(tmp_path, options, reason):
+    assert_fails(run_wakeup(tmp_path, [(1e-6, 7, 0), (2e-6, 61, 0), (4e-6, 61, 0)], **options), reason)
 
 
 @pytest.mark.parametrize("strobes, reason", [
@@ -182,15 +342,17 @@ def test_wakeup_rejects(tmp_path, strobes, reason):
 
 
 def test_codes_valid_high_at_end(tmp_path):
-    columns = code_columns([(1e-6, 5, 0), (2e-6, 5, 0), (3e-6, 5, 0)], 4e-6)
+    columns = code_columns([(1e-6, 5, 0), (2e-6, 60, 0), (3e-6, 60, 0)], 7e-6, 0.5e-3)
     columns["v(valid)"][-3:] = 1.8
-    assert_fails(run("wakeup", write_table(tmp_path / "codes.dat", columns), *CODE_OPTIONS), "still high")
+    path = write_table(tmp_path / "codes.dat", columns)
+    assert_fails(run("wakeup", path, *wakeup_options(tmp_path / "frame.inc")), "still high")
 
 
 def test_codes_no_strobe(tmp_path):
-    columns = code_columns([(1e-6, 5, 0)], 2e-6)
+    columns = code_columns([(1e-6, 5, 0)], 7e-6, 0.5e-3)
     columns["v(valid)"][:] = 0
-    assert_fails(run("wakeup", write_table(tmp_path / "codes.dat", columns), *CODE_OPTIONS), "never rises")
+    path = write_table(tmp_path / "codes.dat", columns)
+    assert_fails(run("wakeup", path, *wakeup_options(tmp_path / "frame.inc")), "never rises")
 
 
 # Code steps against the ramp slope
@@ -202,7 +364,8 @@ def run_steps(tmp_path, codes, vin="0.03,0.06,0.09", slope=1e-3, first=(1023, 1)
     strobes = [(FRAME_TIMES[0], *first)]
     strobes += [(time, code, over) for time, code, over in zip(FRAME_TIMES[1:], codes, overrange)]
     path = write_table(tmp_path / "steps.dat", code_columns(strobes, 7e-6, slope))
-    return run("steps", path, *CODE_OPTIONS, "--vin", vin, "--ramp-column", "v(rampcopy)", *RAMP_WINDOW)
+    return run("steps", path, *CODE_OPTIONS, "--vin", vin, "--ramp-column", "v(rampcopy)", "--frame", 2,
+               *window(tmp_path / "frame.inc"))
 
 
 @pytest.mark.parametrize("codes, vin, expected", [
@@ -291,19 +454,21 @@ def test_margin_never_crosses(tmp_path):
 
 def good_ramp(tmp_path):
     return ramp_file(tmp_path / "data.dat", 0.68e-3), "v(ramp)", [
-        "ramp", "--column", "v(ramp)", *RAMP_WINDOW]
+        "ramp", "--column", "v(ramp)", "--frame", 2, *window(tmp_path / "frame.inc")]
 
 
 def good_wakeup(tmp_path):
-    columns = code_columns([(1e-6, 60, 0), (2e-6, 64, 0), (3e-6, 65, 0)], 4e-6)
-    return write_table(tmp_path / "data.dat", columns), "v(valid)", ["wakeup", *CODE_OPTIONS]
+    columns = code_columns([(1e-6, 60, 0), (2e-6, 64, 0), (3e-6, 65, 0)], 7e-6, 0.5e-3)
+    return write_table(tmp_path / "data.dat", columns), "v(valid)", [
+        "wakeup", *wakeup_options(tmp_path / "frame.inc")]
 
 
 def good_steps(tmp_path):
     strobes = [(1e-6, 1023, 1), (2.5e-6, 20, 0), (4e-6, 50, 0), (5.5e-6, 80, 0)]
     path = write_table(tmp_path / "data.dat", code_columns(strobes, 7e-6, 1e-3))
     return path, "v(rampcopy)", [
-        "steps", *CODE_OPTIONS, "--vin", "0.03,0.06,0.09", "--ramp-column", "v(rampcopy)", *RAMP_WINDOW]
+        "steps", *CODE_OPTIONS, "--vin", "0.03,0.06,0.09", "--ramp-column", "v(rampcopy)", "--frame", 2,
+        *window(tmp_path / "frame.inc")]
 
 
 def good_margin(tmp_path):
