@@ -23,7 +23,9 @@ RVIN vin_src vin {rsrc}
 
 * The predicted steps come from this ramp's own slope, fitted over the 1024 counts of frame 2.
 * KLU is used for speed here, since the deck runs no .noise.
-.option klu
+* A relative tolerance of 2e-3 saves about a tenth of the run and gave the same codes as 1e-3 at every
+* corner. A charge tolerance of 1e-13 or more saved a fifth to a half but moved one code by one LSB.
+.option klu reltol=2e-3
 .tran 0.1n {tend} 0 1n
 .save v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(valid) v(ovr) v(ready) v(xdut.xana.ramp)
 .control
