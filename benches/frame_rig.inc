@@ -8,12 +8,13 @@ RVREF vref_src vref 50
 VPD pd 0 0
 
 * frame controls from bench drivers with real edges, through kit buffers as in the macro
+* The deck includes frame.inc first. SAMPLE rises at cycle_sample_on, since the latch is not clocked here.
 VDDD vddd 0 {vddd}
-VTR track_src 0 pulse({vddd} 0 {t0+31*tc} {edge} {edge} {(1105-31)*tc-edge} {per})
-VSA sample_src 0 pulse({vddd} 0 {t0+30*tc} {edge} {edge} {(1104-30)*tc-edge} {per})
-VHG hold_src 0 pulse(0 {vddd} {t0+32*tc} {edge} {edge} {(1104-32)*tc-edge} {per})
-VBS boost_src 0 pulse({vddd} 0 {t0+48*tc} {edge} {edge} {(1104-48)*tc-edge} {per})
-VRS reset_src 0 pulse({vddd} 0 {t0+56*tc} {edge} {edge} {(1104-56)*tc-edge} {per})
+VTR track_src 0 pulse({vddd} 0 {t0+cycle_track_off*tc} {edge} {edge} {(cycle_track_on-cycle_track_off)*tc-edge} {per})
+VSA sample_src 0 pulse({vddd} 0 {t0+cycle_sample_off*tc} {edge} {edge} {(cycle_sample_on-cycle_sample_off)*tc-edge} {per})
+VHG hold_src 0 pulse(0 {vddd} {t0+cycle_hold_on*tc} {edge} {edge} {(cycle_hold_off-cycle_hold_on)*tc-edge} {per})
+VBS boost_src 0 pulse({vddd} 0 {t0+cycle_boost_off*tc} {edge} {edge} {(cycle_ramp_end-cycle_boost_off)*tc-edge} {per})
+VRS reset_src 0 pulse({vddd} 0 {t0+cycle_ramp_start*tc} {edge} {edge} {(cycle_ramp_end-cycle_ramp_start)*tc-edge} {per})
 XBTR track_src 0 0 vddd vddd track sky130_fd_sc_hd__buf_2
 XBSA sample_src 0 0 vddd vddd sample sky130_fd_sc_hd__buf_2
 XBHG hold_src 0 0 vddd vddd hold sky130_fd_sc_hd__buf_2

@@ -13,12 +13,12 @@ RPD pd_src pd 50
 * fastest, and the highest below code 128 at the high resistor corner, where it is slowest.
 .param rsrc=500 vin_over=0.75 vin1=16.0m vin2=31.539m vin3=47.078m
 .param tchange={600*tc}
-.param tend={tf0+(3*1111+250)*tc}
+.param tend={tf0+(3*frame_cycles+250)*tc}
 
 * input: changes in the ramp of the frame before the one that samples it
 VIN vin_src 0 pwl(0 {vin_over} {tf0+tchange} {vin_over} {tf0+tchange+1n} {vin1}
-+ {tf0+1111*tc+tchange} {vin1} {tf0+1111*tc+tchange+1n} {vin2}
-+ {tf0+2222*tc+tchange} {vin2} {tf0+2222*tc+tchange+1n} {vin3})
++ {tf0+frame_cycles*tc+tchange} {vin1} {tf0+frame_cycles*tc+tchange+1n} {vin2}
++ {tf0+2*frame_cycles*tc+tchange} {vin2} {tf0+2*frame_cycles*tc+tchange+1n} {vin3})
 RVIN vin_src vin {rsrc}
 
 * The predicted steps come from this ramp's own slope, fitted over the 1024 counts of frame 2.

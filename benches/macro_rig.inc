@@ -3,6 +3,7 @@
 .param tc=5n edge=100p iref_off=1
 * frame 0 of the controller opens on the clock edge at 2037.5 ns
 .param tf0=2037.5n
+.include frame.inc
 
 VDDA vdda 0 {vdd}
 VDDD vddd 0 {vddd}

@@ -347,6 +347,27 @@ def wakeup(args):
     ]
 
 
+def memory(args):
+    same = [int(text) for text in name_list(args.same)]
+    strobes = read_strobes(Table(args.file), args)
+    full_scale = (1 << len(name_list(args.bits))) - 1
+
+    # Check the frames
+    if strobes[0] != (full_scale, 1):
+        raise MeasureError(f"frame 0 is not an overrange frame (code {strobes[0][0]}, ovr {strobes[0][1]})")
+    if len(same) < 2 or min(same) < 1 or max(same) >= len(strobes):
+        raise MeasureError(f"--same needs two or more of frames 1 to {len(strobes) - 1}, got {args.same}")
+    for frame in same:
+        if strobes[frame][1]:
+            raise MeasureError(f"frame {frame} is an overrange frame")
+
+    # Spread of the codes that must agree
+    codes = [strobes[frame][0] for frame in same]
+    note(f"memory: frames {args.same} read {', '.join(str(code) for code in codes)}")
+    return [(f"code_{frame}", strobes[frame][0]) for frame in range(1, len(strobes))] + [
+        ("memory_lsb", max(codes) - min(codes))]
+
+
 def steps(args):
     vin = number_list(args.vin)
     if len(vin) != 3:
@@ -463,6 +484,13 @@ def build_parser():
     command.add_argument("--frame", type=int, required=True, help="frame whose ramp gives the slope")
     ramp_window(command)
     command.set_defaults(run=steps)
+
+    command = commands.add_parser(
+        "memory", help="spread of the codes of one input read after different previous frames")
+    command.add_argument("file")
+    code_columns(command)
+    command.add_argument("--same", required=True, help="frames that convert the same input, comma-separated")
+    command.set_defaults(run=memory)
 
     command = commands.add_parser(
         "margin", help="unity-gain frequency and phase margin of a loop gain",

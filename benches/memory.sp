@@ -12,10 +12,10 @@ RPD pd_src pd 50
 * the same code. rsrc is the datasheet's largest source impedance.
 .param rsrc=1k vin_over=0.75 vin_low=16.0m vin_high=0.3
 .param tchange={600*tc}
-.param tend={tf0+(5*1111+250)*tc}
+.param tend={tf0+(5*frame_cycles+250)*tc}
 VIN vin_src 0 pwl(0 {vin_over} {tf0+tchange} {vin_over} {tf0+tchange+1n} {vin_low}
-+ {tf0+1111*tc+tchange} {vin_low} {tf0+1111*tc+tchange+1n} {vin_high}
-+ {tf0+2222*tc+tchange} {vin_high} {tf0+2222*tc+tchange+1n} {vin_low})
++ {tf0+frame_cycles*tc+tchange} {vin_low} {tf0+frame_cycles*tc+tchange+1n} {vin_high}
++ {tf0+2*frame_cycles*tc+tchange} {vin_high} {tf0+2*frame_cycles*tc+tchange+1n} {vin_low})
 RVIN vin_src vin {rsrc}
 
 * KLU is used for speed here, since the deck runs no .noise.

@@ -32,14 +32,15 @@ LEAF_FILES = {
     "kloslope_level_shift.spice",
 }
 
-# Frame cycles as in benches/frame.inc, and the block run's first frame at 1 us
+# Frame cycles from benches/frame.inc, and the block run's first frame at 1 us
 CLOCK = 5e-9
 FRAMES_T0 = 1e-6
-FRAME_CYCLES = 1111
-SAMPLE_CYCLE = 30
-RAMP_START_CYCLE = 56
-COUNT_START_CYCLE = 80
-RAMP_END_CYCLE = 1104
+FRAME = measure.frame_table(ROOT / "benches" / "frame.inc")
+FRAME_CYCLES = FRAME["frame_cycles"]
+SAMPLE_CYCLE = FRAME["cycle_sample_off"]
+RAMP_START_CYCLE = FRAME["cycle_ramp_start"]
+COUNT_START_CYCLE = FRAME["cycle_count_start"]
+RAMP_END_CYCLE = FRAME["cycle_ramp_end"]
 RAMP_CYCLES = RAMP_END_CYCLE - RAMP_START_CYCLE
 COUNTS = 1024
 FRAME_VIN = (0.03, 0.15, 0.3)

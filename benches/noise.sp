@@ -1,5 +1,12 @@
 * kloslope noise bench: .noise of each block, referred to the input and summed in quadrature
 .include ../cells/kloslope_comparator.spice
+* A configuration that lists one block takes the others from here, and its own cells override these.
+.include ../cells/kloslope_bias.spice
+.include ../cells/kloslope_integrator.spice
+.include ../cells/kloslope_ota.spice
+.include ../cells/kloslope_track_hold.spice
+.include ../cells/kloslope_preamp.spice
+.include ../cells/kloslope_latch.spice
 .include frame.inc
 
 .param vdd=1.8 track_on=1 sample_on=1 hold_on=0 vref_ac=0 cmp_ac=0 ctotal_over_cs=2
@@ -125,7 +132,8 @@ let comparator_uv = ctotal_over_cs*$preamp_out/preamp_gain*1e6
 let ramp_band_uv = sqrt(decision_uv^2 - comparator_uv^2)
 let integrator_uv = sqrt(ramp_sampled_uv^2 + release_uv^2 + ramp_band_uv^2)
 let total_uv = sqrt(sampling_uv^2 + integrator_uv^2 + comparator_uv^2)
-print ramp_band_low ctotal_over_cs preamp_gain ramp_sampled_uv release_uv ramp_band_uv
+print ramp_band_low
+print ctotal_over_cs preamp_gain ramp_sampled_uv release_uv ramp_band_uv
 print sampling_uv integrator_uv comparator_uv total_uv
 .endc
 .end

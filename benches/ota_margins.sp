@@ -2,7 +2,9 @@
 .include ../cells/kloslope_analog.spice
 .include ../cells/kloslope_comparator.spice
 
-.param vdd=1.8 tc=5n t0=1u per={1111*tc} edge=100p vin_low=0 vin_high=0.65
+.include frame.inc
+
+.param vdd=1.8 tc=5n t0=1u per={frame_cycles*tc} edge=100p vin_low=0 vin_high=0.65
 
 * third frame: sampling edge, reset release (RAMP at its lowest with BOOST off) and last count
 .param tsample={t0+(2222+30)*tc} tstart={t0+(2222+56)*tc} ttop={t0+(2222+1103)*tc}
@@ -11,7 +13,7 @@
 .include frame_rig.inc
 
 * input: steps from vin_low to vin_high during the ramp of frame 1
-VIN vin_src 0 pwl(0 {vin_low} {t0+(1111+1000)*tc} {vin_low} {t0+(1111+1000)*tc+1n} {vin_high})
+VIN vin_src 0 pwl(0 {vin_low} {t0+(frame_cycles+1000)*tc} {vin_low} {t0+(frame_cycles+1000)*tc+1n} {vin_high})
 RVIN vin_src vin 500
 
 .tran 1n {ttop+20n} 0 1n

@@ -5,7 +5,6 @@
 
 .param vdd=1.8
 .include macro_rig.inc
-.include frame.inc
 * Frame 0 is measured. It opens from the held state, which matches the end of a frame, so it draws what
 * every later frame draws.
 .csparam tfirst={tf0} tsecond={tf0+frame_cycles*tc}

@@ -7,7 +7,7 @@
 .include macro_rig.inc
 
 * PD from cycle 1100 of frame 1 for 3 us; the controller then waits 400 cycles before its frame 0
-.param vin_dc=38.4m tpd={tf0+(1111+1100)*tc} tdown=3u
+.param vin_dc=38.4m tpd={tf0+(frame_cycles+1100)*tc} tdown=3u
 VPD pd_src 0 pwl(0 0 {tpd} 0 {tpd+edge} {vddd} {tpd+tdown} {vddd} {tpd+tdown+edge} 0)
 RPD pd_src pd 50
 VIN vin_src 0 {vin_dc}

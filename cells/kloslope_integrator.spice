@@ -28,7 +28,7 @@ XCL1 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=24.9 l=24.9 $ 2.5 pF with XCL2: keeps 
 XCL2 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=24.9 l=24.9 $ load unit
 
 * reset assist while BOOST is high
-XMR RAMP BOOST VREF VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ about 0.75 kOhm: after an overrange frame the OTA alone slews too slowly to settle RAMP by the sampling edge, and at 1.5 kOhm RAMP was still 34 uV low there at fs_hot_highrc; long L keeps its leakage off the ramp
+XMR RAMP BOOST VREF VSS sky130_fd_pr__nfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ about 0.25 kOhm: the OTA alone slews too slowly to settle RAMP by the sampling edge after an overrange frame or a full input step; at 8 um RAMP was still 0.19 LSB low there at fs_hot_highrc after a 0.65 V step; long L keeps its leakage off the ramp
 
 * reset switch
 XMS RAMP RAMP_RST inn VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ 400 Ohm keeps its pole with the OTA input far above the reset loop crossover; long L keeps its leakage off the ramp

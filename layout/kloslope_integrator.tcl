@@ -28,7 +28,7 @@ array set size {
     MWB  {nfet 20     0.15   1  2 1}
     MI1  {nfet 1      0.15   1  1 1}
     MS   {nfet 10     0.5    1  1 2}
-    MR   {nfet 8      1      1  1 4}
+    MR   {nfet 24     1      1  1 12}
     R    {res  1.41   200.15 10 1 1}
     C    {mim  35.2   35.2   4  1 1}
     CL   {mim  24.9   24.9   2  1 1}

@@ -549,3 +549,39 @@ def test_garbled_input(tmp_path, good, garble):
     assert result.code != 0
     assert result.stdout == ""
     assert len(result.stderr.strip().splitlines()) == 1
+
+
+# Memory of the previous frame
+
+def run_memory(tmp_path, strobes, same="1,3,4"):
+    path = write_table(tmp_path / "memory.dat", code_columns(strobes, 7e-6))
+    return run("memory", path, *CODE_OPTIONS, "--same", same)
+
+
+def memory_strobes(codes, first=(1023, 1)):
+    frames = [first] + [(code, 0) for code in codes]
+    return [(1e-6 + index * 1e-6, code, over) for index, (code, over) in enumerate(frames)]
+
+
+@pytest.mark.parametrize("codes, expected", [
+    ((19, 635, 19, 19), 0),
+    ((18, 635, 19, 19), 1),     # first code after the overrange frame low
+    ((19, 635, 21, 19), 2),     # code after the high one high
+    ((21, 635, 19, 18), 3),     # worst pair in the other order
+])
+def test_memory_spread(tmp_path, codes, expected):
+    result = run_memory(tmp_path, memory_strobes(codes))
+    assert result.code == 0, result.stderr
+    assert result.figures["memory_lsb"] == expected
+    assert result.figures["code_2"] == 635
+
+
+@pytest.mark.parametrize("strobes, same, reason", [
+    (memory_strobes((19, 635, 19, 19), first=(500, 0)), "1,3,4", "not an overrange frame"),
+    (memory_strobes((19, 635, 19, 19)), "1,3,9", "--same"),
+    (memory_strobes((19, 635, 19, 19)), "1", "--same"),
+    (memory_strobes((19, 635, 19, 19)), "1,x", ""),
+])
+def test_memory_rejects(tmp_path, strobes, same, reason):
+    result = run_memory(tmp_path, strobes, same)
+    assert_fails(result, reason)
