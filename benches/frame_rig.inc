@@ -8,10 +8,11 @@ RVREF vref_src vref 50
 VPD pd 0 0
 
 * frame controls from bench drivers with real edges, through kit buffers as in the macro
-* The deck includes frame.inc first. SAMPLE rises at cycle_sample_on, since the latch is not clocked here.
+* The deck includes frame.inc first and sets sample_rise, the cycle at which SAMPLE rises. In the macro it
+* rises one cycle after the decision, or at cycle_sample_on if no decision came, and the latch is not clocked here.
 VDDD vddd 0 {vddd}
 VTR track_src 0 pulse({vddd} 0 {t0+cycle_track_off*tc} {edge} {edge} {(cycle_track_on-cycle_track_off)*tc-edge} {per})
-VSA sample_src 0 pulse({vddd} 0 {t0+cycle_sample_off*tc} {edge} {edge} {(cycle_sample_on-cycle_sample_off)*tc-edge} {per})
+VSA sample_src 0 pulse({vddd} 0 {t0+cycle_sample_off*tc} {edge} {edge} {(sample_rise-cycle_sample_off)*tc-edge} {per})
 VHG hold_src 0 pulse(0 {vddd} {t0+cycle_hold_on*tc} {edge} {edge} {(cycle_hold_off-cycle_hold_on)*tc-edge} {per})
 VBS boost_src 0 pulse({vddd} 0 {t0+cycle_boost_off*tc} {edge} {edge} {(cycle_ramp_end-cycle_boost_off)*tc-edge} {per})
 VRS reset_src 0 pulse({vddd} 0 {t0+cycle_ramp_start*tc} {edge} {edge} {(cycle_ramp_end-cycle_ramp_start)*tc-edge} {per})

@@ -7,6 +7,8 @@
 .param vdd=1.8 tc=5n t0=1u per={frame_cycles*tc} edge=100p vin1=30m vin2=150m vin3=300m
 .param tchange={600*tc}
 
+* SAMPLE at the frame's end, as after an overrange frame
+.param sample_rise={cycle_sample_on}
 .include frame_rig.inc
 
 * input: frames 0 and 1 sample vin1, frame 2 vin2 and frame 3 vin3, each changed in the ramp before

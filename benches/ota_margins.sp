@@ -10,6 +10,8 @@
 .param tsample={t0+(2222+30)*tc} tstart={t0+(2222+56)*tc} ttop={t0+(2222+1103)*tc}
 .csparam tsample={tsample} tstart={tstart} ttop={ttop}
 
+* SAMPLE at the frame's end, as after an overrange frame
+.param sample_rise={cycle_sample_on}
 .include frame_rig.inc
 
 * input: steps from vin_low to vin_high during the ramp of frame 1

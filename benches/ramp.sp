@@ -14,6 +14,8 @@
 .param ttop={tstart+1023*tc}
 .csparam tstart={tstart} ttop={ttop} tprev={tprev}
 
+* SAMPLE at the frame's end, as after an overrange frame
+.param sample_rise={cycle_sample_on}
 .include frame_rig.inc
 
 * input: steps from vin_low to vin_high during the ramp of frame 1

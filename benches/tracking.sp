@@ -7,12 +7,14 @@
 .include ../cells/kloslope_latch.spice
 .include frame.inc
 
-.param vdd=1.8 tc=5n t0=1u per={frame_cycles*tc} edge=100p rsrc=1k vin_full=0.3
+.param vdd=1.8 tc=5n t0=1u per={frame_cycles*tc} edge=100p rsrc=1k vin_full=0.5
 .param tstep={t0+(frame_cycles+600)*tc}
 .param tsample={t0+(2*frame_cycles+cycle_sample_off)*tc-0.3n}
 .param tfirst={t0+(frame_cycles+cycle_count_start)*tc} tlast={t0+(frame_cycles+cycle_count_start+1023)*tc}
 .csparam tsample={tsample} tfirst={tfirst} tlast={tlast} vin_full={vin_full}
 
+* SAMPLE rises after count 20, as one cycle after the decision of an input near zero
+.param sample_rise={cycle_count_start+21}
 .include frame_rig.inc
 
 * input: no input in frames 0 and 1, the full input from the ramp of frame 1 on

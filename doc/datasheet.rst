@@ -11,7 +11,7 @@ Block diagram
 ::
 
                  TRACK           HOLD_GND
-     VIN ---------[TG]----+----------[sw]---- VSS
+     VIN ---------[sw]----+----------[sw]---- VSS
                           | plate A
                          === Cs 8 pF
              Cr 8 pF      |                       preamp         latch
@@ -40,16 +40,16 @@ Pins
      - Function
    * - VDDA, VDDD, VSS
      - supply
-     - analog and controller supplies, 1.71 to 1.89 V, one ground
+     - analog and controller supplies, each 1.71 to 1.89 V in either order, one ground. The controller's lines enter the analog blocks through level shifters.
    * - VIN
      - analog in
-     - input, 0 to 0.5 V nominal span
+     - input, 0 to 0.5 V nominal span. It switches 8 pF each frame (see the input below).
    * - VREF
      - analog in
-     - reference voltage, 0.45 V: ramp start, OTA common mode and, through R, the ramp slope
+     - reference voltage, 0.45 V: ramp start, OTA common mode and, through R, the ramp slope. It is not a high-impedance input. The reset assist draws up to about 0.5 mA from it when plate A is grounded at cycle 32 and returns up to about 0.3 mA at the reset, with a net 2.7 pC per frame returned into the pin, and it draws about 1 uA in power-down (see the power figures).
    * - IREF
      - analog in
-     - reference current, 10 uA sunk into the macro
+     - reference current, 10 uA sunk into the macro. The pin sits at 0.78 to 0.89 V.
    * - CLK
      - in
      - 200 MHz count clock
