@@ -132,6 +132,41 @@ Because SAMPLE rises right after the decision, X is back at VB before the reset 
 
 While RST_N is low, while PD is high and for 400 cycles (2 us) after PD falls, the controller holds TRACK, SAMPLE, RAMP_RST and BOOST high, HOLD_GND low and the latch clock stopped, and READY low. Frame 0 starts from that state.
 
+Input
+~~~~~
+
+Plate A is grounded from cycle 32 to cycle 1104, and TRACK connects it to VIN from cycle 1105 to cycle 31 of the next frame, 37 cycles (185 ns). Every frame the source must therefore charge 8 pF (Cs, four 2 pF MIM units, plus about 0.14 pF of wiring) from VSS to VIN through the input switch, an NMOS of 10 um by 0.15 um. At 0.5 V that is 4 pC a frame, 0.72 uA on average at 180 kS/s. The switch's resistance rises with VIN and is highest at fs_hot_highrc, where the NMOS is slow and hot and VDDA is 1.71 V.
+
+The tracking bench (``make input-figures``, benches/tracking.sp) steps VIN from 0 to 0.5 V through the source impedance, with plate A grounded and X at VB before tracking, and reads plate A against VIN at the sampling edge, in LSB of the same run's ramp. It simulates the extracted integrator with the other blocks as schematics.
+
+.. list-table:: Tracking error of a 0 to 0.5 V step at the sampling edge (LSB)
+   :header-rows: 1
+
+   * - Source impedance
+     - tt
+     - ss_cold
+     - ff_hot
+     - fs_hot_highrc
+   * - 1 kOhm
+     - 0.011
+     - 0.0003
+     - 0.005
+     - 0.141
+   * - 2 kOhm
+     - 0.268
+     - 0.050
+     - 0.121
+     - 1.57
+   * - 3 kOhm
+     - 2.17
+     - 0.63
+     - 0.99
+     - 7.58
+
+The largest source impedance that keeps a full step within 0.5 LSB is therefore 2 kOhm at tt, ss_cold and ff_hot and 1 kOhm at fs_hot_highrc, of those run. After an overrange frame X is still pulled up at cycle 1104, and that kick on plate A must also settle through the source. The datasheet's largest source impedance is 1 kOhm at every corner. The memory bench (benches/memory.sp) backs it on the whole macro at 1 kOhm: an overrange frame, a low input, a high input and the low input twice more, with the low input reading the same code in all three frames.
+
+MEMORY_TABLE
+
 Corners
 -------
 

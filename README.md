@@ -6,7 +6,7 @@ A Miller integrator makes a ramp that starts at VREF. The input is sampled as ch
 
 ```
               TRACK           HOLD_GND
-  VIN ---------[TG]----+----------[sw]---- VSS
+  VIN ---------[sw]----+----------[sw]---- VSS
                        | plate A
                       === Cs 8 pF
           Cr 8 pF      |                       preamp         latch
@@ -78,12 +78,13 @@ On 8 cores a clean-clone run of `.ci/run` took 26 minutes and 169 CPU-minutes, m
 
 ## Conversion frame
 
-A frame is 1111 cycles of CLK (5.555 us, 180.02 kS/s). Every analog control line is registered in the controller and reaches its block through a sky130_fd_sc_hd buffer.
+A frame is 1111 cycles of CLK (5.555 us, 180.02 kS/s). Every analog control line is registered in the controller, leaves it through a sky130_fd_sc_hd buffer on VDDD and reaches its block through a level shifter to VDDA. The cycles are kept once, in `benches/frame.inc`, which the benches and measures read and a unit test holds the controller to.
 
 | Cycle | Event |
 |---|---|
-| 1104 | RAMP_RST, BOOST and SAMPLE rise, HOLD_GND falls, OVR with CODE 1023 is given if no TRIP came. BOOST raises the OTA currents and closes a switch that pulls RAMP toward VREF |
-| 1105 | TRACK rises: plate A follows VIN while X and Y are held at VB and the ramp resets |
+| decision + 1 | SAMPLE rises and pulls X back to VB while plate A is still grounded, so the next frame does not see the previous code |
+| 1104 | RAMP_RST and BOOST rise, HOLD_GND falls. SAMPLE rises here if no TRIP came, and OVR with CODE 1023 is given. BOOST raises the OTA currents and closes a switch that pulls RAMP toward VREF |
+| 1105 | TRACK rises: plate A follows VIN from VSS while X and Y are held at VB and the ramp resets |
 | 30 | SAMPLE falls: the sampling instant |
 | 31 | TRACK falls |
 | 32 | HOLD_GND rises: plate A to VSS, with BOOST still on so that RAMP is held through the step |
@@ -98,9 +99,9 @@ While RST_N is low, while PD is high and for 400 cycles (2 us) after PD falls, t
 
 | Pin | Direction | Function |
 |---|---|---|
-| VDDA, VDDD, VSS | supply | analog and controller supplies, 1.71 to 1.89 V, one ground |
-| VIN | analog in | input, 0 to 0.5 V nominal span |
-| VREF | analog in | reference voltage, 0.45 V: ramp start, OTA common mode and, through R, the ramp slope |
+| VDDA, VDDD, VSS | supply | analog and controller supplies, each 1.71 to 1.89 V in either order, one ground |
+| VIN | analog in | input, 0 to 0.5 V nominal span, 8 pF switched each frame, source impedance at most 1 kOhm |
+| VREF | analog in | reference voltage, 0.45 V: ramp start, OTA common mode and, through R, the ramp slope. It carries the reset's charge (see the datasheet's pin table) |
 | IREF | analog in | reference current, 10 uA sunk into the macro |
 | CLK | in | 200 MHz count clock |
 | RST_N | in | asynchronous reset, active low |
@@ -113,12 +114,12 @@ While RST_N is low, while PD is high and for 400 cycles (2 us) after PD falls, t
 
 | Folder | Contents |
 |---|---|
-| `cells/` | one SPICE subcircuit a file: bias, OTA, integrator, track-and-hold, preamp, latch, comparator, analog top and the macro |
+| `cells/` | one SPICE subcircuit a file: bias, OTA, integrator, track-and-hold, preamp, latch, comparator, level shifter, analog top and the macro |
 | `layout/` | the Magic Tcl script that draws the OTA and the integrator (`make layout` writes them to `build/layout`) |
 | `rtl/`, `sim/` | the controller and its d_cosim wrapper |
 | `model/` | the real-number model of the macro and the harness that the model bench runs |
 | `flow/` | the controller's configuration, constraints and script for the stock OpenROAD flow |
-| `benches/` | ngspice benches, `measure.py`, which turns their data files into figures, the model bench (`model_bench.py` and its block decks) with `linearity.py`, the controller bench script, and the configurations for the crossings, the mismatch figures and the schematic-only design figures |
-| `signoff/` | the two sign-off configurations (the macro, and the drawn integrator alone), the locked limits and the pending list |
+| `benches/` | ngspice benches, the frame table `frame.inc`, `measure.py`, which turns their data files into figures, the model bench (`model_bench.py` and its block decks) with `linearity.py`, the controller bench script, and the configurations for the crossings, the mismatch figures, the input figures and the schematic-only design figures |
+| `signoff/` | the sign-off configurations (the macro, the drawn integrator alone, and the comparator and the track-and-hold alone, which are not drawn yet), the locked limits and the pending list |
 | `tests/` | unit tests of the measurements, the loop-gain formula, the model bench and the flow figures, the controller's testbenches and the planted faults |
 | `doc/` | datasheet, design review and design notes |
