@@ -46,7 +46,7 @@ Pins
      - input, 0 to 0.5 V nominal span. It switches 8 pF each frame (see the input below).
    * - VREF
      - analog in
-     - reference voltage, 0.45 V: ramp start, OTA common mode and, through R, the ramp slope. It is not a high-impedance input. The reset assist draws up to about 0.5 mA from it when plate A is grounded at cycle 32 and returns up to about 0.3 mA at the reset, with a net 2.7 pC per frame returned into the pin, and it draws about 1 uA in power-down (see the power figures).
+     - reference voltage, 0.45 V: ramp start, OTA common mode and, through R, the ramp slope. It is not a high-impedance input. The reset assist passes current peaks of up to 0.98 mA through it at tt, and about 3.8 pC a frame flows back into the pin, in the power bench with an input above the span. It draws 0.8 to 1.2 uA in power-down (see the power-down figures).
    * - IREF
      - analog in
      - reference current, 10 uA sunk into the macro. The pin sits at 0.78 to 0.89 V.
@@ -126,7 +126,7 @@ A frame is 1111 cycles of CLK (5.555 us). Every analog control line is registere
 
 CODE is about VIN divided by the ramp step, less 24, plus the offset of the comparator and the reset and the preamp's delay of eight to ten counts. An input above the ramp span gives CODE 1023 with OVR. The ramp span in 1024 counts follows the resistor and MIM corners, from about 0.35 V with the high resistor and MIM to 0.65 V at ss_cold with the low ones (see R11 in the design review).
 
-BOOST raises the OTA's tail and folding currents and closes a switch of about 0.75 kOhm from RAMP to VREF, so that the ramp resets from its top within the frame even after an overrange frame, and RAMP is held while plate A is grounded. The 24 counts of lead-in let the dip that the reset switch leaves on RAMP decay before the decisions of the lowest codes, which the preamp takes on X as it was eight to ten counts earlier (R36 in the design review).
+BOOST raises the OTA's tail and folding currents and closes a switch of about 0.25 kOhm (24 um by 1 um) from RAMP to VREF, so that the ramp resets from its top within the frame even after an overrange frame, and RAMP is held while plate A is grounded. The 24 counts of lead-in let the dip that the reset switch leaves on RAMP decay before the decisions of the lowest codes, which the preamp takes on X as it was eight to ten counts earlier (R36 in the design review).
 
 Because SAMPLE rises right after the decision, X is back at VB before the reset in every frame that decides, and plate A starts tracking from VSS whatever the previous code was. Only an overrange frame leaves X below VB at cycle 1104, by up to half the input's excess over the span. Its pull back to VB kicks RAMP through Cr and plate A through Cs. The reset switch absorbs the kick on RAMP, and the source must absorb the kick on plate A during tracking, which sets the largest source impedance (see the input below).
 
@@ -165,7 +165,41 @@ The tracking bench (``make input-figures``, benches/tracking.sp) steps VIN from 
 
 The largest source impedance that keeps a full step within 0.5 LSB is therefore 2 kOhm at tt, ss_cold and ff_hot and 1 kOhm at fs_hot_highrc, of those run. After an overrange frame X is still pulled up at cycle 1104, and that kick on plate A must also settle through the source. The datasheet's largest source impedance is 1 kOhm at every corner. The memory bench (benches/memory.sp) backs it on the whole macro at 1 kOhm: an overrange frame, a low input, a high input and the low input twice more, with the low input reading the same code in all three frames.
 
-MEMORY_TABLE
+.. list-table:: Codes of the memory bench at 1 kOhm (frames 0 to 4), whole macro with the extracted integrator
+   :header-rows: 1
+
+   * - Corner
+     - 0.75 V
+     - 16 mV after the overrange frame
+     - 0.3 V
+     - 16 mV after 0.3 V
+     - 16 mV after 16 mV
+   * - tt
+     - 1023, OVR
+     - 20
+     - 636
+     - 20
+     - 20
+   * - ss_cold
+     - 1023, OVR
+     - 8
+     - 459
+     - 8
+     - 8
+   * - ff_hot
+     - 1023, OVR
+     - 11
+     - 512
+     - 11
+     - 11
+   * - fs_hot_highrc
+     - 1023, OVR
+     - 34
+     - 864
+     - 34
+     - 34
+
+At 1 kOhm the input's code does not depend on the previous code at any corner, including after an overrange frame. The runs are ``make input-figures`` on this revision (build/signoff/input), and the row input_memory of benches/input.toml holds the spread to 0.
 
 Corners
 -------
@@ -175,27 +209,32 @@ Corners
 
    * - Name
      - Process
-     - Supply
+     - VDDA
+     - VDDD
      - Temperature
      - Resistor and MIM
    * - tt
      - tt
+     - 1.8 V
      - 1.8 V
      - 27 C
      - typical
    * - ss_cold
      - ss
      - 1.71 V
+     - 1.71 V
      - -40 C
      - low
    * - ff_hot
      - ff
      - 1.89 V
+     - 1.71 V
      - 125 C
      - low
    * - fs_hot_highrc
      - fs
      - 1.71 V
+     - 1.89 V
      - 125 C
      - high
 
@@ -218,82 +257,90 @@ Every figure in this table comes from one run of ``signoff run signoff/kloslope.
      - Bench
    * - ramp_linearity: ramp deviation from its best-fit line (mV)
      - 0.35
-     - 0.008
+     - 0.006
      - 0.031
-     - 0.009
-     - 0.008
+     - 0.011
+     - 0.010
      - extracted integrator
      - ramp
    * - ramp_start_shift (own row): ramp at count 0 after a 0.65 V input step (mV)
      - 0.1
+     - 0.031
      - 0.040
-     - 0.045
-     - 0.056
-     - 0.030
+     - 0.041
+     - 0.025
+     - extracted integrator
+     - ramp
+   * - ramp_sample_shift (own row): RAMP at the sampling edge after a 0.65 V input step (LSB)
+     - 0.1
+     - 0.005
+     - 0.001
+     - 0.008
+     - 0.070
      - extracted integrator
      - ramp
    * - stability_reset: phase margin in reset, after BOOST falls (deg)
      - 60 (min)
-     - 73.1
-     - 69.6
-     - 71.4
-     - 73.5
+     - 73.3
+     - 69.9
+     - 72.0
+     - 73.8
      - extracted integrator
      - stability
    * - stability_ramp: phase margin while ramping (deg)
      - 60 (min)
-     - 75.4
-     - 72.4
-     - 73.8
-     - 75.7
+     - 75.5
+     - 72.7
+     - 74.4
+     - 75.9
      - extracted integrator
      - stability
    * - inl: INL, noise off (LSB)
      - 1
-     - 0.055
-     - 0.060
      - 0.043
-     - 0.148
+     - 0.062
+     - 0.044
+     - 0.116
      - model
      - model
    * - dnl: DNL, noise off (LSB)
      - 0.5
-     - 0.013
+     - 0.011
      - 0.002
      - 0.003
-     - 0.060
+     - 0.055
      - model
      - model
    * - sfdr (stretch): SFDR of a sine at 95% of the span (dB)
      - 66 (min)
-     - 83.0
-     - 81.4
-     - 84.5
-     - 81.2
+     - 84.0
+     - 82.7
+     - 83.5
+     - 83.4
      - model
      - model
    * - model_agreement: largest code difference, model against transistors (LSB)
      - 1
+     - 0
      - 1
-     - 1
-     - 1
-     - 1
+     - 0
+     - 0
      - model and whole macro
      - agreement
    * - noise, noise_stretch: input-referred at 125 C, .noise estimate (uV rms)
      - 200 (stretch 120)
-     - 99.3
-     - 110.0
-     - 107.3
-     - 93.6
+     - 97.3
+     - 108.6
+     - 106.4
+     - 90.7
      - extracted integrator, other blocks schematic
      - noise
    * - code_steps, code_steps_typical: code step error (LSB)
      - 2 (1 at tt)
+     - 0.79
      - 0.57
-     - 0.66
-     - 0.59
-     - 1.58
+     - 0.52
+     - 0.54
      - whole macro
      - macro
    * - wakeup: code error 2 us after PD falls (LSB)
@@ -306,23 +353,31 @@ Every figure in this table comes from one run of ``signoff run signoff/kloslope.
      - wakeup
    * - powerdown_current: VDDA current in power-down, reference current off (uA)
      - 5
-     - 0.90
-     - 0.76
-     - 2.11
-     - 1.45
+     - 0.003
+     - 0.002
+     - 0.338
+     - 0.124
      - whole macro
      - powerdown
    * - powerdown_current_iref_on (own row): the same with the reference current on (uA)
      - 5
-     - 0.90
-     - 0.76
-     - 2.11
-     - 1.45
+     - 0.006
+     - 0.005
+     - 0.341
+     - 0.127
+     - whole macro
+     - powerdown
+   * - powerdown_settled (own row): larger difference of the two windows of a case (%)
+     - 5
+     - 72, not judged
+     - 79, not judged
+     - 1.4
+     - 3.7
      - whole macro
      - powerdown
    * - active_power: VDDA power, input above the span (mW)
      - 1.3
-     - 1.166
+     - 1.196
      - 
      - 
      - 
@@ -356,16 +411,16 @@ The controller's rows run once, with no analog corner:
      - flow
    * - flow_setup_slow, flow_setup_fast: worst setup slack with a 5% derate (ns)
      - 0 (min)
-     - 0.119 slow, 1.742 fast
+     - 0.179 slow, 1.755 fast
      - routed controller
      - flow
    * - flow_hold_slow, flow_hold_fast: worst hold slack with a 5% derate (ns)
      - 0 (min)
-     - 0.428 slow, 0.150 fast
+     - 0.541 slow, 0.166 fast
      - routed controller
      - flow
 
-The same runs catch the four planted faults. The OTA's cascode bias replica drawn thirty times too weak moves the model's INL to 1.46, 1.59 and 1.71 LSB at tt, ss_cold and ff_hot (0.45 LSB at fs_hot_highrc). A wake-up count of 40 fails 10 checks of the controller bench. A missing power-down pull on the reference line gives 26.6 to 28.1 uA in power-down with the reference current on. The input pair's well on VDDA fails the integrator's LVS.
+The same runs catch the four planted faults. The OTA's cascode bias replica drawn thirty times too weak moves the model's INL above 1 LSB at three corners, up to 1.69 LSB at ff_hot. A wake-up count of 40 fails 10 checks of the controller bench. A missing power-down pull on the reference line gives 34.3 to 35.2 uA in power-down with the reference current on. The input pair's well on VDDA fails the integrator's LVS.
 
 Whole macro
 ~~~~~~~~~~~
@@ -381,29 +436,29 @@ The macro bench converts an input above the span in frame 0 and then 16.0, 31.53
      - ff_hot
      - fs_hot_highrc
    * - Codes after an overrange frame
-     - 18, 52, 86
-     - 7, 32, 57
-     - 10, 37, 65
-     - 31, 78, 123
+     - 20, 53, 87
+     - 8, 33, 58
+     - 11, 39, 66
+     - 34, 79, 125
    * - Ramp step (mV per count)
-     - 0.461
-     - 0.630
-     - 0.567
-     - 0.342
+     - 0.460
+     - 0.629
+     - 0.565
+     - 0.341
    * - Ramp span in 1024 counts (V)
      - 0.472
      - 0.645
      - 0.580
      - 0.350
 
-With five fixed-seed mismatch samples at tt the code step error ranges from 0.42 to 0.69 LSB, and the code of the lowest input ranges from 14 to 22 (18 without mismatch), which is the spread of the offset of the comparator and the sampling.
+With five fixed-seed mismatch samples at tt the code step error ranges from 0.67 to 0.88 LSB, and the code of the lowest input ranges from 14 to 23 (20 without mismatch), which is the spread of the offset of the comparator and the sampling.
 
-At fs_hot_highrc the first input reads 31 after the overrange frame and 32 in the agreement bench, where frame 0 converts the same input. That is the memory of an overrange frame described with the conversion frame above.
+The first code follows the overrange frame. The memory bench (see the input above) converts the same input after an overrange frame, after a high code and after itself, and reads one code in all three at every corner.
 
 Noise
 ~~~~~
 
-The noise figure is the sum in quadrature of three blocks, each referred to the input through Ctotal/Cs (2.09 to 2.10):
+The noise figure is the sum in quadrature of three blocks, each referred to the input through Ctotal/Cs (2.09 to 2.10). The ramp band starts at 1/(2 pi^2 T) = 9.68 kHz, with T = 5.235 us from the reset release to count 1023:
 
 .. list-table::
    :header-rows: 1
@@ -414,35 +469,35 @@ The noise figure is the sum in quadrature of three blocks, each referred to the 
      - ff_hot
      - fs_hot_highrc
    * - Track-and-hold: plate A, X and Y at the sampling edge
-     - 59.6
-     - 63.0
-     - 62.1
-     - 57.7
+     - 58.3
+     - 61.6
+     - 60.9
+     - 56.3
    * - Integrator: RAMP at the sampling edge, held by the assist switch
-     - 47.1
-     - 50.7
-     - 48.4
-     - 45.9
+     - 36.4
+     - 38.9
+     - 37.2
+     - 35.7
    * - Integrator: switch noise left on Cint at the reset release
      - 21.8
      - 23.2
      - 22.9
      - 20.8
-   * - Integrator: RAMP from 19.8 kHz, as the preamp passes it to the decision
-     - 39.2
-     - 46.4
-     - 45.7
-     - 34.0
-   * - Comparator: preamp from 19.8 kHz over its own bandwidth
-     - 45.5
-     - 53.4
+   * - Integrator: RAMP from 9.68 kHz, as the preamp passes it to the decision
+     - 46.5
+     - 55.5
+     - 54.6
+     - 40.0
+   * - Comparator: preamp from 9.68 kHz over its own bandwidth
+     - 45.9
+     - 53.5
      - 52.0
-     - 41.6
+     - 41.9
    * - Total
-     - 99.3
-     - 110.0
-     - 107.3
-     - 93.6
+     - 97.3
+     - 108.6
+     - 106.4
+     - 90.7
 
 While BOOST is high the assist switch holds RAMP near VREF, and the ramp starts from the OTA's own level after BOOST falls. The noise of RAMP at the sampling edge is therefore taken whole, with none of it cancelled at the reset release.
 
@@ -457,7 +512,7 @@ While BOOST is high the assist switch holds RAMP near VREF, and the ramp starts 
 Linearity on the model
 ----------------------
 
-INL, DNL and SFDR come from ``model/kloslope_model.sv``, a real-number model of the macro with the controller's RTL inside. Its ramp is the reset level plus a slope times time plus a residue table of 128 points, of which the first 32 cover the first 32 cycles, so that the dip at the ramp start is carried. X follows the charge on Cs, Cr and Ctotal with a leakage current, and the comparator decides at each latch clock edge on X as it was one preamp delay earlier, with its offset and a seeded Gaussian noise. Bias settling after power-down release scales the slope and the offset by an exponential.
+INL, DNL and SFDR come from ``model/kloslope_model.sv``, a real-number model of the macro with the controller's RTL inside. Its ramp is the reset level plus a slope times time plus a residue table of 128 points, of which the first 32 cover the first 32 cycles, so that the dip at the ramp start is carried. X follows the charge on Cs, Cr and Ctotal with a leakage current, and the comparator decides at each latch clock edge on X as it was one preamp delay earlier, with its offset and a seeded Gaussian noise, filtered with the preamp's time constant so that neighbouring edges see much the same noise, as they do through the preamp. Bias settling after power-down release scales the slope and the offset by an exponential.
 
 The model bench (``benches/model_bench.py``) simulates every parameter at the corner that sign-off sets, through the sign-off header and netlist, before it runs the model:
 
@@ -471,9 +526,9 @@ The model bench (``benches/model_bench.py``) simulates every parameter at the co
    * - Track-and-hold with the comparator as its load, three inputs (``model_track_hold.sp``)
      - Ctotal from a known charge, and the leakage of X against Y at three levels
    * - Comparator with the bias generator (``model_comparator.sp``)
-     - offset and gain from a DC sweep, delay against overdrive from ramps at 0.5, 1 and 2 times the X rate
+     - offset and gain from a DC sweep, the preamp's delay from the comparator's own input crossing with ramps at 0.5, 1 and 2 times the X rate, its bandwidth from an AC run, and the latch delay from a latch pass at each rate, with CLK through the kit buffer on VDDD and the level shifter and TRIP read after the kit buffer that feeds the controller
    * - The noise bench (``noise.sp``) at the corner's temperature
-     - comparator noise drawn at each latch edge, sampling and integrator noise drawn once a frame
+     - comparator noise filtered with the preamp's time constant at each latch edge, sampling and integrator noise drawn once a frame
    * - Bias, integrator and comparator from a power-down release (``model_settling.sp``)
      - time constant and amplitude of the settling of the ramp level and of the preamp output
 
@@ -488,30 +543,30 @@ INL and DNL come from the code transition levels with the model's noise off, fou
      - ff_hot
      - fs_hot_highrc
    * - INL, noise off (LSB)
-     - 0.055
-     - 0.060
      - 0.043
-     - 0.148
+     - 0.062
+     - 0.044
+     - 0.116
    * - DNL, noise off (LSB)
-     - 0.013
+     - 0.011
      - 0.002
      - 0.003
-     - 0.060
+     - 0.055
    * - Histogram DNL, noise on (LSB)
      - 0.167
-     - 0.167
-     - 0.242
+     - 0.152
+     - 0.197
      - 0.212
    * - Least hits in a code of the histogram
      - 55
-     - 55
-     - 52
+     - 56
+     - 54
      - 52
    * - SFDR (dB)
-     - 83.0
-     - 81.4
-     - 84.5
-     - 81.2
+     - 84.0
+     - 82.7
+     - 83.5
+     - 83.4
    * - LSB, the fitted step of the transfer line (mV)
      - 0.461
      - 0.630
@@ -523,30 +578,40 @@ INL and DNL come from the code transition levels with the model's noise off, fou
      - +16.1%
      - -29.9%
    * - Offset: input at which the fitted line passes code 0 (mV)
-     - 7.05
-     - 10.62
-     - 9.65
-     - 4.56
+     - 6.73
+     - 10.29
+     - 9.29
+     - 4.30
    * - Comparator and sampling offset, referred to the input (mV)
-     - -0.85
-     - -1.06
-     - -1.04
-     - -0.48
+     - -0.60
+     - -0.72
+     - -0.77
+     - -0.33
    * - Preamp delay at the ramp's rate (ns)
-     - 41.4
-     - 32.9
-     - 34.0
-     - 48.2
+     - 37.8
+     - 29.2
+     - 30.3
+     - 45.1
    * - Comparator noise at X (uV rms)
-     - 17.3
-     - 16.6
+     - 17.4
+     - 16.5
      - 24.8
-     - 19.9
+     - 20.1
    * - Settling time constant after power-down release (ns)
      - 241
-     - 203
-     - 225
-     - 284
+     - 202
+     - 223
+     - 285
+   * - Latch delay, latch clock line to TRIP at the controller (ns)
+     - 0.91
+     - 1.16
+     - 0.82
+     - 1.20
+   * - Time constant of the comparator noise (ns)
+     - 32.4
+     - 25.2
+     - 25.6
+     - 37.6
 
 The offset is mostly the untrimmed lead-in of the ramp less the preamp's delay, plus the comparator and sampling offset. The gain error follows the resistor and MIM corner, since the LSB is VREF/(R Cint) times one count. The histogram DNL is set by the model's noise and the count of about 66 hits a code, and the SFDR by the noise floor, since no harmonic rises above it. The worst INL, at fs_hot_highrc, lies in the lowest codes, where the decision still sees the last of the dip at the ramp start.
 
@@ -561,38 +626,38 @@ The offset is mostly the untrimmed lead-in of the ramp less the preamp's delay, 
 Agreement with the transistors
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The agreement bench runs the transistor macro (with the extracted integrator) on the macro bench's three inputs after a full frame of the first, makes the model's parameters at the same corner and converts the same inputs with the model's noise off:
+The agreement bench runs benches/macro.sp as it is on the transistor macro (with the extracted integrator): the overrange frame, then 16.0, 31.539 and 47.078 mV. It then makes the model's parameters at the same corner and converts the same four inputs with the model's noise off, overrange frame first:
 
 .. list-table::
    :header-rows: 1
 
-   * - Codes of 16.0, 31.539 and 47.078 mV
+   * - Codes of 0.75 V, 16.0, 31.539 and 47.078 mV
      - tt
      - ss_cold
      - ff_hot
      - fs_hot_highrc
    * - Transistor macro
-     - 18, 52, 86
-     - 7, 32, 57
-     - 10, 37, 65
-     - 32, 78, 123
+     - 1023 (OVR), 20, 53, 87
+     - 1023 (OVR), 8, 33, 58
+     - 1023 (OVR), 11, 39, 66
+     - 1023 (OVR), 34, 79, 125
    * - Model
-     - 19, 53, 86
-     - 8, 33, 57
-     - 11, 38, 66
-     - 33, 78, 124
+     - 1023 (OVR), 20, 53, 87
+     - 1023 (OVR), 9, 33, 58
+     - 1023 (OVR), 11, 39, 66
+     - 1023 (OVR), 34, 79, 125
    * - Largest difference (LSB, at most 1)
+     - 0
      - 1
-     - 1
-     - 1
-     - 1
+     - 0
+     - 0
 
-The model reads at most one code above the transistors, in the same direction at every corner. An agreement bench run takes about 5 minutes, against 8.5 for the macro bench, whose overrange frame keeps the latch clocked through all 1024 counts.
+The codes are equal at three corners. At ss_cold the model reads the 16 mV input one code higher, with 1 LSB of margin left to the row. The model carries nothing from frame to frame, and the transistor macro needs nothing carried, since the first code after the overrange frame equals the in-range code of the same input (memory bench). An agreement bench run takes about 15 CPU-minutes in CI, most of it the transistor macro.
 
 Mismatch
 ~~~~~~~~
 
-``make mismatch-figures`` runs the model bench's block runs in five fixed-seed mismatch samples at tt, outside CI. Every sample draws its own device values, and a block run's draws are not those of the macro bench's sample of the same number, because the decks hold different devices.
+``make mismatch-figures`` runs the model bench's block runs in five fixed-seed mismatch samples at tt, outside CI. The table below comes from the revision before the level shifters, the early SAMPLE, the wider reset assist and the cascoded bias generator, and was not rerun. The code_steps_mismatch row in the results, which CI runs, is of this revision. Every sample draws its own device values, and a block run's draws are not those of the macro bench's sample of the same number, because the decks hold different devices.
 
 .. list-table::
    :header-rows: 1
@@ -708,6 +773,48 @@ The margins below are the least drain-source voltage beyond vdsat, from the same
      - 288.0
      - 341.8
 
+Bias generator
+--------------
+
+The bias generator mirrors IREF into every bias line. Both references are cascoded mirrors with an input cascode: IREF passes 25 kOhm before the NMOS reference's cascode, so that the IREF pin sits above the mirror's gate line and biases every NMOS cascode, and the PMOS reference does the same with 20 kOhm for every PMOS cascode. No cascode gate comes from a line that it feeds, so the generator has no loop and needs no start-up circuit. Seven outputs are cascoded. Four stay plain for lack of headroom:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Plain output
+     - Reason
+   * - XMN1, the feed of the PMOS reference
+     - the PMOS cascode gate is only 0.26 V above VSS at ss_cold
+   * - XMN3, the OTA's PMOS cascode line
+     - that line is 0.12 V above VSS at ss_cold
+   * - XMF3, the VB sink
+     - VB is 0.28 to 0.35 V
+   * - XMV3, the copy that sets VB's share
+     - a cascode raised VB by about 10 mV, past 0.35 V at fs_hot_highrc
+
+The bias_margins bench of the design figures prints the drain-source voltage beyond vdsat of every mirror and cascode device on the schematic:
+
+.. list-table:: Bias generator on the schematic (design figures, bias_margins)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - fs_hot_highrc
+   * - Least margin beyond vdsat (mV, at least 50)
+     - 93.9 (XMP2)
+     - 51.1 (XMN3)
+     - 82.6 (XMR)
+     - 115.4 (XMN3)
+   * - VB (mV)
+     - 311.5
+     - 284.8
+     - 292.3
+     - 344.6
+
+XMN3 at ss_cold is the thin one. It is plain, and its drain is the OTA's PMOS cascode gate line, which the OTA's load mirror sets at 0.12 V there. Raising that line would take the same amount from the OTA's load margin.
+
 Integrator layout
 -----------------
 
@@ -756,7 +863,7 @@ The wiring adds about 210 fF to each folding node and 590 fF to the tail. It low
 Crossings
 ---------
 
-The crossings are the corners that the specification's ranges also allow beyond the four locked ones. They were run once, outside CI, by ``make crossings`` on this revision: the block benches with the extracted integrator at all six, the OTA and preamp figures on the schematic, and the macro bench at the first three. Noise is taken at 125 C at every crossing, as its row asks, so the two ss crossings share one noise figure. Every row is met at every crossing.
+The crossings are the corners that the specification's ranges also allow beyond the four locked ones. They were run once, outside CI, by ``make crossings`` on the revision before the level shifters, the early SAMPLE, the wider reset assist and the cascoded bias generator, and have not been rerun since. benches/crossings.toml now also sets VDDD at the far end of the supply range from VDDA at each crossing. That run had the block benches with the extracted integrator at all six, the OTA and preamp figures on the schematic, and the macro bench at the first three. Noise is taken at 125 C at every crossing, as its row asks, so the two ss crossings share one noise figure. Every row is met at every crossing.
 
 .. list-table::
    :header-rows: 1
@@ -898,9 +1005,55 @@ The power-down current is the same with the reference current on. The crossing r
 Power-down and wake-up
 ----------------------
 
-PD pulls every bias gate line of the analog blocks to its off rail at once, and puts the controller into its held state on the third clock edge after it rises. After PD falls, the controller waits 400 cycles with SAMPLE, TRACK, RAMP_RST and BOOST high before frame 0, so that the bias lines, VB, X and Y settle. READY rises when the wait ends. The wake-up bench puts PD high for 3 us from the top of a ramp and compares the first code after the wait with the code of the frame before power-down: they are equal at every corner (67, 43, 49 and 98 at tt, ss_cold, ff_hot and fs_hot_highrc). The model's settling after release has a time constant of 200 to 285 ns, so after the 2 us wait it is below 0.01 LSB.
+PD pulls every bias gate line of the analog blocks to its off rail at once, and puts the controller into its held state on the third clock edge after it rises. After PD falls, the controller waits 400 cycles with SAMPLE, TRACK, RAMP_RST and BOOST high before frame 0, so that the bias lines, VB, X and Y settle. READY rises when the wait ends. The wake-up bench puts PD high for 3 us from the top of a ramp and compares the first code after the wait with the code of the frame before power-down: they are equal at every corner (68, 44, 51 and 99 at tt, ss_cold, ff_hot and fs_hot_highrc). The measure also checks the settled code against the input, the lead-in and the ramp's own slope, with the preamp's delay (30 to 50 ns) and 4 mV of offset. The model's settling after release has a time constant of 200 to 285 ns, so after the 2 us wait it is below 0.01 LSB.
 
-The power-down current is taken from a transient, 3 to 4 us after PD rises, and it is still falling there, from 2.64 uA 2 to 3 us after PD at ff_hot. Leakage sets it, so it rises with temperature.
+The powerdown bench reads both cases in one transient. The macro converts until 3 us, PD rises, and the VDDA current is averaged from 4 to 5 us and from 5 to 6 us with the reference current on. The bench's reference current then stops at 6 us, and the current is averaged again from 7 to 8 us and from 8 to 9 us. Each row takes the later window, and the own row powerdown_settled holds the two windows of each case within 5% of each other at the two 125 C corners. At 27 C and -40 C the current is a few nA, where a drift of 1 to 4 nA is a large share of the figure but a thousandth of the limit, so the row does not judge those corners. PD pulls every bias gate of the bias generator and the preamp to its off rail, and VB to VSS, so that X and Y keep their junctions reverse-biased. Leakage sets what remains, so it rises with temperature. Most of the 0.34 uA at ff_hot is, by estimate, the OTA's BOOST inverter, whose PMOS (2 um by 0.15 um) leaks with BOOST held high in power-down. The OTA is drawn, and that device was not changed.
+
+.. list-table:: Power-down current from the powerdown bench (whole macro, uA from VDDA)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - fs_hot_highrc
+   * - Reference current on, 4 to 5 us
+     - 0.0099
+     - 0.0086
+     - 0.346
+     - 0.132
+   * - Reference current on, 5 to 6 us (powerdown_current_iref_on)
+     - 0.0058
+     - 0.0048
+     - 0.341
+     - 0.127
+   * - Reference current off, 7 to 8 us
+     - 0.0033
+     - 0.0025
+     - 0.338
+     - 0.124
+   * - Reference current off, 8 to 9 us (powerdown_current)
+     - 0.0028
+     - 0.0021
+     - 0.338
+     - 0.124
+   * - VDDD current in power-down
+     - 0.00008
+     - 0.00007
+     - 0.0089
+     - 0.0070
+   * - VREF current in power-down
+     - 0.97
+     - 1.18
+     - 1.07
+     - 0.80
+   * - Latch clock delay through the level shifter, rising and falling (ps)
+     - 134, 463
+     - 179, 627
+     - 125, 364
+     - 130, 435
+
+ff_hot runs VDDD at 1.71 V against VDDA at 1.89 V, where the earlier cut without level shifters drew 8.05 uA.
 
 Controller
 ----------
@@ -917,17 +1070,17 @@ The controller bench (``tests/logic/kloslope_logic_tb.sv``) runs the model in Ic
    * - Flow figure
      - Value
    * - Cells, with fill and taps
-     - 313, of which 45 sequential
+     - 335, of which 45 sequential
    * - Cell area
-     - 2,734 um2
+     - 2,879 um2
    * - Die
      - 90 um by 90 um
    * - Route violations
      - 0
    * - Worst setup slack, slow and fast (ns)
-     - 0.119, 1.742
+     - 0.179, 1.755
    * - Worst hold slack, slow and fast (ns)
-     - 0.428, 0.150
+     - 0.541, 0.166
 
 What was simulated and what was not
 -----------------------------------
@@ -937,8 +1090,8 @@ What was simulated and what was not
 
    * - Simulated
      - Not simulated
-   * - The whole macro on transistors with the controller in d_cosim under Icarus and the extracted integrator, at the four corners and in five mismatch samples at tt: code steps, the model agreement, wake-up, power-down current and active power
-     - Layout of any block but the integrator. The bias generator, track-and-hold and comparator are schematics with wire-load estimates.
+   * - The whole macro on transistors with the controller in d_cosim under Icarus and the extracted integrator, at the four corners and in five mismatch samples at tt: code steps, the model agreement, wake-up, power-down current and active power. VDDD is set apart from VDDA at ff_hot (1.71 V against 1.89 V) and fs_hot_highrc (1.89 V against 1.71 V).
+     - Layout of any block but the integrator. The bias generator, track-and-hold, comparator and level shifters are schematics with wire-load estimates. The comparator's and the track-and-hold's own configurations hold their noise rows open until they are drawn.
    * - Ramp linearity, ramp start shift, stability and noise with the extracted integrator and its real load, at the four corners
      - Resistance of the integrator's wiring, since the extraction is capacitance only
    * - The integrator alone in its own configuration: DRC, LVS and the ramp on its extracted netlist at the four corners
@@ -947,7 +1100,9 @@ What was simulated and what was not
      - The model's INL and DNL in mismatch. The mismatch spread of its offset and gain is given below from the block runs alone.
    * - The controller bench and reset test in Icarus around the model, and the controller through the stock OpenROAD flow at its slow and fast corners
      - The routed controller's netlist in the transistor benches, which run the RTL in d_cosim with its outputs through kit buffers
-   * - The OTA's noise factor and the margins of the OTA and preamp on the schematic at the four corners, in every CI run
+   * - The OTA's noise factor and the margins of the OTA, the preamp and the bias generator on the schematic at the four corners, in every CI run
      - A periodic noise analysis of the clocked comparator
    * - The crossings below and the mismatch spread of the model's parameters, once, outside CI
-     - A first code after an overrange frame free of the preamp's memory (R37), which would need an equalizing switch on the preamp outputs
+     - The crossings and the mismatch spread with the level shifters, the early SAMPLE, the wider reset assist and the cascoded bias generator. Their tables come from the revision before these changes and were not rerun.
+   * - The tracking error against the source impedance and the memory bench, at the four corners, outside CI
+     - The source impedance beyond 3 kOhm

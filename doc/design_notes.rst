@@ -103,10 +103,22 @@ Frames tried for the longer lead-in
    Sampling at 32 with BOOST falling at 44 gave an INL of 0.04 LSB, but the ramp after a full input step started 0.22 mV higher at tt and 0.71 mV higher at fs_hot_highrc, and the model, which takes its ramp from such a frame, read 2 to 4 codes above the transistor macro. Plate A's step needs BOOST for 16 cycles. Sampling at 26 kept that, but at fs_hot_highrc the first code after an overrange frame read 24 against 31, with RAMP still 1.2 mV low at the sampling edge. Sampling at 28 still read 27 against 30, with RAMP 0.4 mV low and X 0.39 mV above Y. This was put on the preamp's recovery from saturation (R37), but it was the reset (see the memory of an overrange frame below). Sampling at 30 reads 31. In ramp bench runs at the four corners, 14 cycles of BOOST after plate A or 6 cycles from BOOST to the ramp start left up to 0.19 mV of start shift at fs_hot_highrc.
 
 Memory of an overrange frame was the reset
-   The first code after an overrange frame read one to two counts low at fs_hot_highrc, which R37 put on the preamp. Runs of a scratch deck on the ramp rig (an overrange frame, then 16 mV, latch clock stopped, not kept in the project) showed the reset instead. When SAMPLE pulled X up from 187 mV below VB, VB dipped 25 mV and RAMP was pushed 36 mV above its top, and the reset loop then undershot. At the sampling edge RAMP was 34 uV low, X 25 uV above Y and plate A 21 uV short, against the frame that followed an in-range frame. Starting the reset three cycles after SAMPLE made it worse (RAMP 92 uV low), because the OTA absorbs the kick slowly in the ramp state and the reset lost three cycles. The assist switch is now 8 um wide (about 0.75 kOhm), which left 15 uV on RAMP, 6 uV between X and Y and 10 uV on plate A.
+   The first code after an overrange frame read one to two counts low at fs_hot_highrc, which R37 put on the preamp. Runs of a scratch deck on the ramp rig (an overrange frame, then 16 mV, latch clock stopped, not kept in the project) showed the reset instead. When SAMPLE pulled X up from 187 mV below VB, VB dipped 25 mV and RAMP was pushed 36 mV above its top, and the reset loop then undershot. At the sampling edge RAMP was 34 uV low, X 25 uV above Y and plate A 21 uV short, against the frame that followed an in-range frame. Starting the reset three cycles after SAMPLE made it worse (RAMP 92 uV low), because the OTA absorbs the kick slowly in the ramp state and the reset lost three cycles. An assist switch 8 um wide (about 0.75 kOhm) left 15 uV on RAMP, 6 uV between X and Y and 10 uV on plate A.
+
+RAMP kicked by the input step at the sampling edge
+   The ramp bench's new row, RAMP at the sampling edge after a 0 to 0.65 V input step against the frame before, read 0.268 LSB at fs_hot_highrc with the 4 um assist switch, against 0.1 LSB. TRACK steps plate A by the full input at cycle 1105, X kicks RAMP through Cr, and the reset loop recovers over about five cycles. With 8 um it read 0.193 LSB, in a scratch copy with 16 um 0.098 LSB and with 32 um 0.052 LSB. The switch is now 24 um by 1 um (0.070 LSB), drawn as twelve fingers in the integrator's layout, where a taller device with two fingers broke the li and met1 spacing to its neighbour.
 
 Plate A remembered the previous code
    With 2.9 kOhm in series with VIN at tt, 16 mV left plate A at 16.11 mV after a frame at 0.44 V and at 15.69 mV after a frame at 16 mV in the scratch deck, about one LSB apart. X's pull back to VB at cycle 1104 kicked the floating plate A through Cs. Holding plate A at VSS four cycles longer still left 0.14 mV and cut the tracking time. SAMPLE now rises one cycle after the decision, while plate A is grounded, and the two cases agree within 1 uV. After an overrange frame X is still pulled up at cycle 1104, and at fs_hot_highrc with 2.9 kOhm plate A was 1.0 mV high at the sampling edge, because VB recovers from its dip in about 50 ns and plate A follows X through the source. With 1 kOhm it was 20 uV, so the datasheet gives 1 kOhm as the largest source impedance.
+
+Power-down current with VDDD below VDDA
+   With VDDD at 1.71 V and VDDA at 1.89 V at ff_hot, the control lines left the PMOS of the inverters on VDDA partly on, and the power-down current was 8.05 uA against 5. Every line now passes a level shifter inside the analog top. The PD inverter and the PMOS pulls of the bias generator also moved from L=0.15 to L=0.25, because at L=0.15 a PMOS leaks 175 nA/um at ff_hot and the inverter alone leaked 0.35 uA.
+
+Power-down current still falling when read
+   The preamp's bias diodes and VB had no pull, so the power-down current at ff_hot fell from 2.11 to 1.27 uA between 3 and 12 us after PD. The preamp now pulls nbias to VSS and tbias to VDDA, VB is pulled to VSS, and the two windows of each case agree within 3.7% at the 125 C corners (powerdown bench).
+
+Exact cascoded copies moved the OTA's fold
+   With cascoded outputs the bias lines became exact copies of the reference, where the plain copies had run a few percent off, and the OTA's folding cascode current (the difference of a 40 uA sink and a 30 uA pair side) and its margins had rested on those currents. Five widths now hold the old line currents (XMN1, XMN2, XMN3, XMP2 and the preamp's xbu), each with its reason in the cell, and the OTA and preamp currents stay within 2.4% of the earlier cut, the OTA cascode current within 5%.
 
 Model
 -----
@@ -125,6 +137,9 @@ Icarus too slow for the histogram
 
 Icarus 13 and Verilator traps in the model
    In Icarus 13 a case statement on strings was miscompiled, a method call on an array element and a waiting task with an element of a dynamic array as its output crashed vvp, and the string "\\r" was read as the letter r. Verilator's $sscanf returns -1 where Icarus returns the count of conversions. The model splits and checks the tokens of its parameter file itself. Before reset Icarus sees latch_clk pass through x, which drew extra noise samples, so the model ignores those edges and both simulators draw the same sequence.
+
+Comparator delay read behind the bench's source
+   The comparator block run took the preamp's delay from the ramp source's crossing, behind the 200 Ohm and 17 pF that stand for Ctotal at the comparator's inputs, which added 3.4 ns (0.7 count) at every corner, and the model read one code above the transistors. The delay is now read from the comparator's own input crossing, and the latch delay comes from a latch pass in the same deck instead of a typed-in 1.5 ns.
 
 Benches
 -------

@@ -216,7 +216,7 @@ After the first transistor cut the whole landing was read again (netlists, bench
 Third review
 ------------
 
-The signed-off macro was read again by three reviewers (the circuits and the layout, the model and the agreement bench, the benches and the sign-off evidence), with runs in scratch copies of the project's cells and benches. Four figures did not measure what their rows claim, and one case inside the supply range failed. The lock then gave every corner its own controller supply, vddd (1.71 V at ss_cold and ff_hot, 1.89 V at fs_hot_highrc), and the limits of the comparator and the track-and-hold for when they are drawn. Figures below name their runs. "Clean-clone run" is the CI run recorded in the README.
+The signed-off macro was read again by three reviewers (the circuits and the layout, the model and the agreement bench, the benches and the sign-off evidence), with runs in scratch copies of the project's cells and benches. Four figures did not measure what their rows claim, and one case inside the supply range failed. The lock then gave every corner its own controller supply, vddd (1.71 V at ss_cold and ff_hot, 1.89 V at fs_hot_highrc), and the limits of the comparator and the track-and-hold for when they are drawn. Figures below name their runs. The clean-clone run is the CI run recorded in the README.
 
 .. list-table::
    :header-rows: 1
@@ -235,12 +235,12 @@ The signed-off macro was read again by three reviewers (the circuits and the lay
    * - R39
      - The agreement bench replaced the macro bench's overrange frame 0 with an in-range frame, so it did not compare the row's own codes. Against the macro row's codes at fs_hot_highrc the model was 2 LSB off.
      - serious
-     - The agreement runs benches/macro.sp as it is (0.75 V, then 16.0, 31.539 and 47.078 mV) and the model converts the same sequence, overrange frame first. Both code lists and the largest difference are printed at every corner.
+     - The agreement runs benches/macro.sp as it is (0.75 V, then 16.0, 31.539 and 47.078 mV) and the model converts the same sequence, overrange frame first. Both code lists and the largest difference are printed at every corner. In the clean-clone run the codes are equal at tt, ff_hot and fs_hot_highrc, and the model reads the first input one code higher at ss_cold.
      - model_agreement
    * - R40
      - After an overrange frame RAMP was still 0.15 mV low at the sampling edge at fs_hot_highrc, and 16 mV read 31 where it read 32 after in-range frames. SAMPLE pulls X up from below VB, and the kick through Cr delays the reset.
      - serious
-     - The reset assist switch is twice as wide (8 um by 1 um, about 0.75 kOhm). In a scratch deck on the ramp rig at fs_hot_highrc, RAMP, X against Y and plate A at the sampling edge moved from 34, 25 and 21 uV to 15, 6 and 10 uV between the frame after an overrange frame and the frame after an in-range one. Starting the reset three cycles after SAMPLE made it worse, because the OTA absorbs the kick slowly while it ramps. The first code after an overrange frame now equals the in-range code of the same input (memory bench).
+     - The reset assist switch is six times as wide (24 um by 1 um, about 0.25 kOhm). At 8 um, in a scratch deck on the ramp rig at fs_hot_highrc, RAMP, X against Y and plate A at the sampling edge already moved from 34, 25 and 21 uV to 15, 6 and 10 uV between the frame after an overrange frame and the frame after an in-range one, but RAMP after a full input step still missed ramp_sample_shift (R50), which set the final width. Starting the reset three cycles after SAMPLE made it worse, because the OTA absorbs the kick slowly while it ramps. The first code after an overrange frame now equals the in-range code of the same input (memory bench).
      - memory bench at every corner, macro bench, model_agreement
    * - R41
      - The preamp's bias diodes and VB had no power-down pull, so the power-down current at ff_hot fell from 2.11 to 1.27 uA between 3 and 12 us after PD.
@@ -290,17 +290,17 @@ The signed-off macro was read again by three reviewers (the circuits and the lay
    * - R50
      - R49 and R40 share the window from cycle 1104 to the sampling edge. Holding plate A at VSS until X is back at VB costs tracking time, and a later TRACK step kicks RAMP closer to the sampling edge.
      - serious
-     - The early SAMPLE costs no tracking time, and TRACK still rises at 1105. Only an overrange frame kicks plate A. With 2.9 kOhm that kick left plate A 1.0 mV high at fs_hot_highrc, and with 1 kOhm 20 uV (scratch deck on the ramp rig), so 1 kOhm is the datasheet's figure. RAMP at the sampling edge with the full input against none is a row of its own.
+     - The early SAMPLE costs no tracking time, and TRACK still rises at 1105. Only an overrange frame kicks plate A. With 2.9 kOhm that kick left plate A 1.0 mV high at fs_hot_highrc, and with 1 kOhm 20 uV (scratch deck on the ramp rig), so 1 kOhm is the datasheet's figure. RAMP at the sampling edge with the full input against none is a row of its own, ramp_sample_shift. It read 0.268 LSB at fs_hot_highrc with the 4 um assist switch and 0.193 LSB with 8 um, against 0.1 LSB, and 0.070 LSB with 24 um (ramp bench, extracted integrator). A step on plate A kicks RAMP through Cr, and the reset loop then recovers over about five cycles.
      - ramp_sample_shift, memory bench
    * - R52
      - The three work orders would add 50 to 90 CPU-minutes to a CI at 159 of 180.
      - serious
-     - Both power-down cases share one transient. The README gives the CPU-minutes of every bench from the clean-clone run.
+     - Both power-down cases share one transient, and the macro bench runs with reltol=2e-3 (codes equal at every corner, about a tenth faster). The README gives the CPU-minutes of every bench from the clean-clone run. That run took 47 minutes and 271 CPU-minutes on 8 cores, over the budget, because the agreement now converts the macro bench's own sequence on the transistors (R39), whose overrange frame clocks the latch at every count. This stays open.
      - README
    * - R55
      - A level shift on the latch clock moves its charge onto VDDA, and a cascoded bias adds more.
      - minor
-     - Active power is reported against its row after the repairs.
+     - Active power is 1.196 mW at tt against 1.3 mW (1.166 mW before the repairs).
      - active_power
    * - R56
      - The bench sources of CLK, RST_N and PD swung to vdd, so a pin wired into a VDDA gate without a level shift would pass.

@@ -27,39 +27,42 @@ A Miller integrator makes a ramp that starts at VREF. The input is sampled as ch
 
 ## Results
 
-Both sign-off configurations end in `SIGNOFF PASS` on this revision: `signoff run signoff/kloslope_integrator.toml` judges the drawn integrator alone, and `signoff run signoff/kloslope.toml` judges every row of the specification. Every transistor bench simulates the extracted integrator, with the other analog blocks as their schematics. INL, DNL and SFDR come from the real-number model in `model/`, whose parameters the model bench simulates at each corner. The worst of the four corners tt, ss_cold, ff_hot and fs_hot_highrc is named, and the datasheet gives every corner.
+Four sign-off configurations run in CI. `signoff run signoff/kloslope_integrator.toml` judges the drawn integrator alone and `signoff run signoff/kloslope.toml` judges every row of the specification, and both end in `SIGNOFF PASS` on this revision. `signoff/kloslope_comparator.toml` and `signoff/kloslope_track_hold.toml` hold the noise rows of the comparator and the track-and-hold, which are not drawn yet. They end in `SIGNOFF OPEN`, with those two rows in `signoff/pending`, and their noise figure is met on the schematic. Every transistor bench simulates the extracted integrator, with the other analog blocks as their schematics. INL, DNL and SFDR come from the real-number model in `model/`, whose parameters the model bench simulates at each corner. The worst of the four corners tt, ss_cold, ff_hot and fs_hot_highrc is named, and the datasheet gives every corner.
 
 | Row | Limit | Worst figure | At | Source |
 |---|---|---|---|---|
 | ramp_linearity | at most 0.35 mV | 0.031 mV | ss_cold | extracted integrator, both configurations |
-| stability_reset | at least 60 deg | 69.6 deg | ss_cold | extracted integrator |
-| stability_ramp | at least 60 deg | 72.4 deg | ss_cold | extracted integrator |
-| inl | at most 1 LSB | 0.148 LSB | fs_hot_highrc | model |
-| dnl | at most 0.5 LSB | 0.060 LSB | fs_hot_highrc | model |
-| sfdr (stretch) | at least 66 dB | 81.2 dB, met | fs_hot_highrc | model |
-| model_agreement | at most 1 LSB | 1 LSB | every corner | model and whole macro |
-| noise | at most 200 uV rms | 110.0 uV rms | ss_cold at 125 C | extracted integrator, other blocks schematic, .noise estimate |
-| noise_stretch (stretch) | at most 120 uV rms | 110.0 uV rms, met | ss_cold at 125 C | as noise |
-| code_steps | at most 2 LSB | 1.58 LSB | fs_hot_highrc | whole macro |
-| code_steps_typical | at most 1 LSB | 0.57 LSB | tt | whole macro |
-| code_steps_mismatch | at most 2 LSB | 0.69 LSB | tt, sample 5 of 5 | whole macro |
+| stability_reset | at least 60 deg | 69.9 deg | ss_cold | extracted integrator |
+| stability_ramp | at least 60 deg | 72.7 deg | ss_cold | extracted integrator |
+| inl | at most 1 LSB | 0.116 LSB | fs_hot_highrc | model |
+| dnl | at most 0.5 LSB | 0.055 LSB | fs_hot_highrc | model |
+| sfdr (stretch) | at least 66 dB | 82.7 dB, met | ss_cold | model |
+| model_agreement | at most 1 LSB | 1 LSB (0 at the other three corners) | ss_cold | model and whole macro, on the macro bench's own sequence |
+| noise | at most 200 uV rms | 108.6 uV rms | ss_cold at 125 C | extracted integrator, other blocks schematic, .noise estimate |
+| noise_stretch (stretch) | at most 120 uV rms | 108.6 uV rms, met | ss_cold at 125 C | as noise |
+| code_steps | at most 2 LSB | 0.79 LSB | tt | whole macro |
+| code_steps_typical | at most 1 LSB | 0.79 LSB | tt | whole macro |
+| code_steps_mismatch | at most 2 LSB | 0.88 LSB | tt, sample 2 of 5 | whole macro |
 | wakeup | at most 2 LSB | 0 LSB | every corner | whole macro |
-| powerdown_current | at most 5 uA | 2.11 uA | ff_hot | whole macro |
-| active_power | at most 1.3 mW | 1.17 mW | tt | whole macro |
+| powerdown_current | at most 5 uA | 0.338 uA | ff_hot, VDDD 1.71 V, VDDA 1.89 V | whole macro |
+| active_power | at most 1.3 mW | 1.196 mW | tt | whole macro |
 | logic_bench | no failure | 0 failures | | model and controller RTL in Icarus |
 | logic_reset | no unknown output | 0 | | controller RTL in Icarus |
 | flow_violations | none | 0 | | stock OpenROAD flow, sky130hd |
-| flow_setup_slow, flow_setup_fast | at least 0 ns | 0.119 ns, 1.742 ns | | routed controller, 5% derate |
-| flow_hold_slow, flow_hold_fast | at least 0 ns | 0.428 ns, 0.150 ns | | routed controller, 5% derate |
-| ramp_start_shift (own row) | at most 0.1 mV | 0.056 mV | ff_hot | extracted integrator |
-| powerdown_current_iref_on (own row) | at most 5 uA | 2.11 uA | ff_hot | whole macro |
-| DRC, LVS (integrator) | no violation, match | no violation, 71 devices match | | layout |
+| flow_setup_slow, flow_setup_fast | at least 0 ns | 0.179 ns, 1.755 ns | | routed controller, 5% derate |
+| flow_hold_slow, flow_hold_fast | at least 0 ns | 0.541 ns, 0.166 ns | | routed controller, 5% derate |
+| ramp_start_shift (own row) | at most 0.1 mV | 0.041 mV | ff_hot | extracted integrator |
+| ramp_sample_shift (own row) | at most 0.1 LSB | 0.070 LSB | fs_hot_highrc | extracted integrator |
+| powerdown_current_iref_on (own row) | at most 5 uA | 0.341 uA | ff_hot | whole macro |
+| powerdown_settled (own row) | at most 5% | 3.7% | fs_hot_highrc (judged at the two 125 C corners) | whole macro |
+| DRC, LVS (integrator) | no violation, match | no violation, match | | layout |
+| noise of the comparator and the track-and-hold alone | at most 200 uV rms | open: not drawn yet (met on the schematic) | | their own configurations |
 
-Four planted faults are caught: an OTA cascode bias device drawn too weak (INL up to 1.71 LSB on the model), a wake-up count of 40 (10 failed checks of the controller bench), a missing power-down pull (26.6 to 28.1 uA with the reference current on) and the OTA pair's well on VDDA (LVS). `signoff/pending` is empty.
+Four planted faults are caught: an OTA cascode bias device drawn too weak (INL up to 1.69 LSB on the model), a wake-up count of 40 (10 failed checks of the controller bench), a missing power-down pull (34.3 to 35.2 uA with the reference current on) and the OTA pair's well on VDDA (LVS). `signoff/pending` holds the two noise rows of the blocks that are not drawn yet.
 
-`make design-figures` runs the OTA and preamp benches that need the schematic, because their device probes do not survive extraction, and judges four rows of the project's own: the OTA's noise factor at 125 C (at most 3: 2.50 while ramping and 2.33 in reset, worst at ss_cold) and the least margin beyond vdsat of the OTA (62.0 mV, ff_hot) and of the preamp (136.5 mV, ss_cold), each at least 50 mV. `make crossings` runs the benches once, outside CI, at six corners that the specification's ranges also allow, and `make mismatch-figures` runs the model's block runs in five mismatch samples. The datasheet records their figures.
+`make design-figures` runs the OTA and preamp benches that need the schematic, because their device probes do not survive extraction, and judges five rows of the project's own: the OTA's noise factor at 125 C (at most 3) and the least margin beyond vdsat of the OTA, the preamp and the bias generator, each at least 50 mV (bias generator 51.1 mV at ss_cold, the thinnest). `make crossings` runs the benches once, outside CI, at six corners that the specification's ranges also allow, `make mismatch-figures` runs the model's block runs in five mismatch samples, and `make input-figures` runs the tracking error against the source impedance and the memory of the previous code at 1 kOhm at every corner. The datasheet records their figures. The crossings and the mismatch figures were not rerun for this revision, and the datasheet says so.
 
-The two rows marked as own are the project's additions to the locked rows. One keeps the ramp start clear of the step from grounding plate A after sampling, the other keeps the power-down current low when the reference current stays on.
+The rows marked as own are the project's additions to the locked rows. They keep the ramp start and RAMP at the sampling edge clear of the step from a full input, and the power-down current low and settled when the reference current stays on.
 
 ## Getting started
 
@@ -74,7 +77,26 @@ Two commands do all the set-up and work on a fresh machine:
 
 `.ci/run` installs what the tests use (pytest) and then calls `make test`.
 
-On 8 cores a clean-clone run of `.ci/run` took 26 minutes and 169 CPU-minutes, most of it in the whole-macro benches with the extracted integrator. The longest single ngspice run, a macro bench, took about 9 minutes while eight runs shared the cores. A model bench run takes under 2 minutes a corner, and an agreement bench run about 5 minutes.
+On 8 cores a clean-clone run of `.ci/run` with an empty HOME took 47 minutes and 271 CPU-minutes (user time), which is over the project's budget of 30 minutes and 180 CPU-minutes. The table gives the CPU time of each bench in that run, summed over its corners and samples from the process accounting of every simulator that ran in the clone (the flow, whose tools run elsewhere, is in the user time only).
+
+| Configuration and bench | Runs | CPU-minutes |
+|---|---|---|
+| kloslope: macro | 4 corners and 5 mismatch samples | 116.4 |
+| kloslope: agreement | 4 | 59.0 |
+| kloslope: wakeup | 4 | 24.8 |
+| kloslope: powerdown | 4 | 12.5 |
+| kloslope: the powerdown_pull fault (powerdown again) | 4 | 11.5 |
+| kloslope: model | 4 | 11.1 |
+| kloslope: power | 1 (tt) | 10.5 |
+| kloslope: the ota_cascode_bias fault (model again) | 4 | 10.4 |
+| kloslope: ramp | 4 | 3.1 |
+| kloslope_integrator: ramp | 4 | 2.7 |
+| design figures: OTA, preamp and bias generator | 16 | 1.5 |
+| kloslope: noise, stability | 8 | 0.4 |
+| kloslope_comparator, kloslope_track_hold: noise | 8 | 0.2 |
+| builds, unit tests, controller tests, logic, flow | | about 7 |
+
+Every whole-macro run (macro, agreement, wakeup, power) took 12 to 15 CPU-minutes with eight runs sharing the cores, against about 9 when run alone. The agreement bench now converts the macro bench's own sequence on the transistors, overrange frame first, and that overrange frame, with the latch clocked at all 1024 counts, is about half of each macro and agreement run. A looser time-step tolerance was tried (trtol 20 saved nothing at tt), and `reltol=2e-3` in the macro deck saves about a tenth with equal codes at every corner. Bringing CI back inside its budget is open work.
 
 ## Conversion frame
 
