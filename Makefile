@@ -43,7 +43,7 @@ crossings: build
 	status=0; \
 	signoff sim benches/crossings.toml ramp stability noise powerdown --corner $(CROSSINGS) --samples 0 -j 6 \
 		--out build/signoff/crossings/blocks || status=1; \
-	signoff sim benches/crossings.toml ota_noise ota_margins preamp_margins --corner $(CROSSINGS) --schematic \
+	signoff sim benches/crossings.toml ota_noise ota_margins preamp_margins bias_margins --corner $(CROSSINGS) --schematic \
 		--samples 0 -j 6 --out build/signoff/crossings/design || status=1; \
 	signoff sim benches/crossings.toml macro --corner ss_cold_highrc,ss_hot_highrc,ff_hot_lowvdd --samples 0 -j 3 \
 		--out build/signoff/crossings/macro || status=1; \
