@@ -96,7 +96,7 @@ On 8 cores a clean-clone run of `.ci/run` with an empty HOME took 47 minutes and
 | kloslope_comparator, kloslope_track_hold: noise | 8 | 0.2 |
 | builds, unit tests, controller tests, logic, flow | | about 7 |
 
-Every whole-macro run (macro, agreement, wakeup, power) took 12 to 15 CPU-minutes with eight runs sharing the cores, against about 9 when run alone. The agreement bench now converts the macro bench's own sequence on the transistors, overrange frame first, and that overrange frame, with the latch clocked at all 1024 counts, is about half of each macro and agreement run. A looser time-step tolerance was tried (trtol 20 saved nothing at tt), and `reltol=2e-3` in the macro deck saves about a tenth with equal codes at every corner. Bringing CI back inside its budget is open work.
+Every whole-macro run (macro, agreement, wakeup, power) took 12 to 15 CPU-minutes with eight runs sharing the cores, against about 9 when run alone. The agreement bench now converts the macro bench's own sequence on the transistors, overrange frame first, and that overrange frame, with the latch clocked at all 1024 counts, is about half of each macro and agreement run. A looser time-step tolerance (trtol 20), a print step of 1 ns and a largest step of 2.5 ns were each tried on the macro bench at tt and saved nothing (720 to 726 CPU-seconds against 719, the same codes), so the steps are set by the clock and latch events, not by the solver's limits. `reltol=2e-3` in the macro deck saves about a tenth with equal codes at every corner. Bringing CI back inside its budget is open work.
 
 ## Conversion frame
 
