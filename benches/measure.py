@@ -348,7 +348,10 @@ def wakeup(args):
 
 
 def memory(args):
-    same = [int(text) for text in name_list(args.same)]
+    try:
+        same = [int(text) for text in name_list(args.same)]
+    except ValueError:
+        raise MeasureError(f"--same needs frame numbers, got {args.same}") from None
     strobes = read_strobes(Table(args.file), args)
     full_scale = (1 << len(name_list(args.bits))) - 1
 

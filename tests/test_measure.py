@@ -580,7 +580,7 @@ def test_memory_spread(tmp_path, codes, expected):
     (memory_strobes((19, 635, 19, 19), first=(500, 0)), "1,3,4", "not an overrange frame"),
     (memory_strobes((19, 635, 19, 19)), "1,3,9", "--same"),
     (memory_strobes((19, 635, 19, 19)), "1", "--same"),
-    (memory_strobes((19, 635, 19, 19)), "1,x", ""),
+    (memory_strobes((19, 635, 19, 19)), "1,x", "--same needs frame numbers"),
 ])
 def test_memory_rejects(tmp_path, strobes, same, reason):
     result = run_memory(tmp_path, strobes, same)

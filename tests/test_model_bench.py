@@ -396,25 +396,19 @@ def test_parameter_file_lists_tables_line_by_line(tmp_path):
 
 
 def test_missing_controller_image_stops_before_ngspice(tmp_path, monkeypatch):
-    benches = tmp_path / "benches"
-    benches.mkdir()
-    (benches / "deck.sp").write_text("* title\n.model c d_cosim sim_args=[\"$ROOT/build/ctrl/kloslope_ctrl.vvp\"]\n.end\n")
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        (tmp_path / name).write_text("* empty\n")
-        monkeypatch.setenv(name, str(tmp_path / name))
-    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    run_dir = deck_environment(tmp_path, monkeypatch,
+                               "* title\n.model c d_cosim sim_args=[\"$ROOT/build/ctrl/kloslope_ctrl.vvp\"]\n.end\n")
     monkeypatch.setenv("SIGNOFF_VDDD", "1.71")
-    monkeypatch.setattr(model_bench, "BENCHES", benches)
     monkeypatch.setattr(model_bench, "CTRL_IMAGE", tmp_path / "missing.vvp")
     monkeypatch.setattr(model_bench, "stdcell_text", lambda: "* cells\n")
     with pytest.raises(model_bench.BenchError, match="missing"):
-        model_bench.simulate("macro", "deck.sp", {}, tmp_path / "run")
+        model_bench.simulate("macro", "deck.sp", {}, run_dir)
 
 
-def deck_environment(tmp_path, monkeypatch):
+def deck_environment(tmp_path, monkeypatch, deck="* title\n.param vdd=1.8 vddd=1.8\nVDDD vddd 0 {vddd}\n.end\n"):
     benches = tmp_path / "benches"
     benches.mkdir()
-    (benches / "deck.sp").write_text("* title\n.param vdd=1.8 vddd=1.8\nVDDD vddd 0 {vddd}\n.end\n")
+    (benches / "deck.sp").write_text(deck)
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         (tmp_path / name).write_text("* empty\n")
         monkeypatch.setenv(name, str(tmp_path / name))

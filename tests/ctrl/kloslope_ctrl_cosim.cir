@@ -1,20 +1,20 @@
 kloslope controller in d_cosim, digital only
 
-.param vdd=1.8
+.param vddd=1.8
 
 * Clock, reset and power-down
-Vclk clk 0 PULSE(0 {vdd} 2.5n 100p 100p 2.4n 5n)
-Vrst rst_n 0 PWL(0 0 21n 0 21.1n {vdd})
+Vclk clk 0 PULSE(0 {vddd} 2.5n 100p 100p 2.4n 5n)
+Vrst rst_n 0 PWL(0 0 21n 0 21.1n {vddd})
 Vpd pd 0 0
 
 * Comparator decisions
 * Cycle 0 of frame 0 opens on clk edge 407, 2037.5 ns. Each rise comes
 * 1.5 ns after the latch_clk edge of its count: 300 in frame 0, 5 in frame 1.
-Vtrip trip 0 PWL(0 0 3939n 0 3939.1n {vdd} 7600n {vdd} 7600.1n 0 8019n 0 8019.1n {vdd})
+Vtrip trip 0 PWL(0 0 3939n 0 3939.1n {vddd} 7600n {vddd} 7600.1n 0 8019n 0 8019.1n {vddd})
 
 * Bridges
 .model to_digital adc_bridge in_low=0.7 in_high=1.1 rise_delay=10p fall_delay=10p
-.model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f
+.model to_analog dac_bridge out_low=0 out_high={vddd} out_undef={vddd/2} input_load=1f
 + t_rise=100p t_fall=100p
 
 Ain [trip pd rst_n clk] [trip_d pd_d rst_n_d clk_d] to_digital
