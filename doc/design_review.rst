@@ -307,3 +307,8 @@ The signed-off macro was read again by three reviewers (the circuits and the lay
      - minor
      - The pin sources, the kit buffers and the bridges take vddd, and the crossings configuration puts vddd at the far end of the supply range from VDDA.
      - every whole-macro bench
+   * - R59
+     - An off-chip IREF source's pad, package and board slow the bias start-up, and the first code after the wait fails the wake-up row at fs_hot_highrc.
+     - major
+     - None in the circuit. The datasheet limits the capacitance on IREF.
+     - no bench

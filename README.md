@@ -124,7 +124,7 @@ While RST_N is low, while PD is high and for 400 cycles (2 us) after PD falls, t
 | VDDA, VDDD, VSS | supply | analog and controller supplies, each 1.71 to 1.89 V in either order, one ground |
 | VIN | analog in | input, 0 to 0.5 V nominal span, 8 pF switched each frame, source impedance at most 1 kOhm |
 | VREF | analog in | reference voltage, 0.45 V: ramp start, OTA common mode and, through R, the ramp slope. It carries the reset's charge (see the datasheet's pin table) |
-| IREF | analog in | reference current, 10 uA sunk into the macro |
+| IREF | analog in | reference current, 10 uA sunk into the macro. Feed it from a source with no more capacitance on the pin than an on-chip wire or a bare pad. More capacitance slows the bias start-up after power-down release, and with the pad, package and board of an off-chip source the first conversion after the 2 us wait fails the wake-up row at fs_hot_highrc. |
 | CLK | in | 200 MHz count clock |
 | RST_N | in | asynchronous reset, active low |
 | PD | in | power-down, 1 = off |
