@@ -1005,7 +1005,7 @@ The power-down current is the same with the reference current on. The crossing r
 Power-down and wake-up
 ----------------------
 
-PD pulls every bias gate line of the analog blocks to its off rail at once, and puts the controller into its held state on the third clock edge after it rises. After PD falls, the controller waits 400 cycles with SAMPLE, TRACK, RAMP_RST and BOOST high before frame 0, so that the bias lines, VB, X and Y settle. READY rises when the wait ends. The wake-up bench feeds IREF from a 10 uA source with no capacitance on the pin. It puts PD high for 3 us from the top of a ramp and compares the first code after the wait with the code of the frame before power-down: they are equal at every corner (68, 44, 51 and 99 at tt, ss_cold, ff_hot and fs_hot_highrc). The measure also checks the settled code against the input, the lead-in and the ramp's own slope, with the preamp's delay (30 to 50 ns) and 4 mV of offset. With the same source, the model's settling after release has a time constant of 200 to 285 ns, so after the 2 us wait it is below 0.01 LSB.
+PD pulls every bias gate line of the analog blocks to its off rail at once, and puts the controller into its held state on the third clock edge after it rises. After PD falls, the controller waits 400 cycles with SAMPLE, TRACK, RAMP_RST and BOOST high before frame 0, so that the bias lines, VB, X and Y settle. READY rises when the wait ends. The wake-up bench (whole macro, extracted integrator) feeds IREF from a 10 uA source with no capacitance on the pin. It puts PD high for 3 us from the top of a ramp and compares the first code after the wait with the code of the frame before power-down: they are equal at every corner (68, 44, 51 and 99 at tt, ss_cold, ff_hot and fs_hot_highrc). The measure also checks the settled code against the input, the lead-in and the ramp's own slope, with the preamp's delay (30 to 50 ns) and 4 mV of offset. With the same source, the model's block run (``model_settling.sp``, extracted integrator) gives a settling time constant of 200 to 285 ns after release, so after the 2 us wait the settling is below 0.01 LSB.
 
 The powerdown bench reads both cases in one transient. The macro converts until 3 us, PD rises, and the VDDA current is averaged from 4 to 5 us and from 5 to 6 us with the reference current on. The bench's reference current then stops at 6 us, and the current is averaged again from 7 to 8 us and from 8 to 9 us. Each row takes the later window, and the own row powerdown_settled holds the two windows of each case within 5% of each other at the two 125 C corners. At 27 C and -40 C the current is a few nA, where a drift of 1 to 4 nA is a large share of the figure but a thousandth of the limit, so the row does not judge those corners. PD pulls every bias gate of the bias generator and the preamp to its off rail, and VB to VSS, so that X and Y keep their junctions reverse-biased. Leakage sets what remains, so it rises with temperature. Most of the 0.34 uA at ff_hot is, by estimate, the OTA's BOOST inverter, whose PMOS (2 um by 0.15 um) leaks with BOOST held high in power-down. The OTA is drawn, and that device was not changed.
 
